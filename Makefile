@@ -1,0 +1,43 @@
+# rsram build, tests and sign-off
+PYTHON ?= python3
+YOSYS ?= yosys
+LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+BENCHES = function retention wake read_access sleep_current active_power
+
+.PHONY: all seq array stimuli test signoff pending clean
+
+all: seq array stimuli
+
+# sequencer as kit cells
+seq: build/rsram_seq.spice
+
+build/rsram_seq.v: rtl/rsram_seq.sv scripts/synth_seq.tcl
+	mkdir -p build
+	TMPDIR=/tmp $(YOSYS) -q -l build/synth_seq.log -c scripts/synth_seq.tcl
+
+build/rsram_seq.spice: build/rsram_seq.v scripts/seq_spice.py
+	$(PYTHON) scripts/seq_spice.py build/rsram_seq.v $(KIT_SPICE) -o $@
+
+# committed generated netlists and stimuli, rewritten from their scripts
+array: design/rs_array.spice
+
+design/rs_array.spice: design/rs_array.py
+	$(PYTHON) design/rs_array.py -o $@
+
+stimuli: $(BENCHES:%=benches/%.stim)
+
+benches/%.stim: benches/pattern.py
+	$(PYTHON) benches/pattern.py $* -o $@
+
+test: seq
+	$(PYTHON) tests/run.py
+
+signoff: all
+	signoff run signoff/rsram.toml
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build

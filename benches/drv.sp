@@ -1,0 +1,88 @@
+drv: data retention voltage of 16 cells on a slowly falling rail
+.param vdd=1.2
+
+* rail start, above every trim level, and the stored state of every cell
+.param top=0.5 state=1
+
+* n-well supply, run at both ends of the VDDR range
+.param nwell=1.08
+
+VSS vss 0 0
+VNW vddr 0 {nwell}
+
+* The rail falls at 50 mV/s. At ss 0 C a cell near its DRV moves on a
+* millisecond scale, and a ten times faster ramp reads about 10 mV low.
+VRAIL vcell 0 pwl(0 {top} 20m {top} 10 0)
+
+* Word lines and bitlines sit on VSS, as the sleep clamps hold them. Through a
+* resistor, their picosecond time constants stall the solver seconds into the
+* ramp, where double precision cannot resolve the step.
+
+* one instance per cell, so that each draws its own mismatch
+X0 vss vss vss vss vss vcell vddr vss rs_bitcell
+X1 vss vss vss vss vss vcell vddr vss rs_bitcell
+X2 vss vss vss vss vss vcell vddr vss rs_bitcell
+X3 vss vss vss vss vss vcell vddr vss rs_bitcell
+X4 vss vss vss vss vss vcell vddr vss rs_bitcell
+X5 vss vss vss vss vss vcell vddr vss rs_bitcell
+X6 vss vss vss vss vss vcell vddr vss rs_bitcell
+X7 vss vss vss vss vss vcell vddr vss rs_bitcell
+X8 vss vss vss vss vss vcell vddr vss rs_bitcell
+X9 vss vss vss vss vss vcell vddr vss rs_bitcell
+X10 vss vss vss vss vss vcell vddr vss rs_bitcell
+X11 vss vss vss vss vss vcell vddr vss rs_bitcell
+X12 vss vss vss vss vss vcell vddr vss rs_bitcell
+X13 vss vss vss vss vss vcell vddr vss rs_bitcell
+X14 vss vss vss vss vss vcell vddr vss rs_bitcell
+X15 vss vss vss vss vss vcell vddr vss rs_bitcell
+
+.ic v(x0.q)={top*state} v(x0.qb)={top*(1-state)}
+.ic v(x1.q)={top*state} v(x1.qb)={top*(1-state)}
+.ic v(x2.q)={top*state} v(x2.qb)={top*(1-state)}
+.ic v(x3.q)={top*state} v(x3.qb)={top*(1-state)}
+.ic v(x4.q)={top*state} v(x4.qb)={top*(1-state)}
+.ic v(x5.q)={top*state} v(x5.qb)={top*(1-state)}
+.ic v(x6.q)={top*state} v(x6.qb)={top*(1-state)}
+.ic v(x7.q)={top*state} v(x7.qb)={top*(1-state)}
+.ic v(x8.q)={top*state} v(x8.qb)={top*(1-state)}
+.ic v(x9.q)={top*state} v(x9.qb)={top*(1-state)}
+.ic v(x10.q)={top*state} v(x10.qb)={top*(1-state)}
+.ic v(x11.q)={top*state} v(x11.qb)={top*(1-state)}
+.ic v(x12.q)={top*state} v(x12.qb)={top*(1-state)}
+.ic v(x13.q)={top*state} v(x13.qb)={top*(1-state)}
+.ic v(x14.q)={top*state} v(x14.qb)={top*(1-state)}
+.ic v(x15.q)={top*state} v(x15.qb)={top*(1-state)}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=gear
+save v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
+
+* each cell holds 1, then 0, at each n-well supply, in one sample
+alterparam nwell=1.08
+alterparam state=1
+reset
+tran 20m 10 0 20m
+wrdata drv_nwell108_q1.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
+
+alterparam nwell=1.08
+alterparam state=0
+reset
+tran 20m 10 0 20m
+wrdata drv_nwell108_q0.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
+
+alterparam nwell=1.32
+alterparam state=1
+reset
+tran 20m 10 0 20m
+wrdata drv_nwell132_q1.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
+
+alterparam nwell=1.32
+alterparam state=0
+reset
+tran 20m 10 0 20m
+wrdata drv_nwell132_q0.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
+.endc
+.end

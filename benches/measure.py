@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+"""Figures of the macro benches, read from the waveforms that each deck writes with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pattern  # noqa: E402
+
+BITS = pattern.BITS
+BAND = 0.020
+VREF = 0.450
+TRIM_STEP = 0.025
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def load(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2 or names[0] != "time":
+        raise MeasureError(f"{path}: the first line is not a header that starts with time")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values where the header has {len(names)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a value is not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if any(later < earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return Waves({name.lower(): column for name, column in zip(names, columns)}, path)
+
+
+class Waves:
+    def __init__(self, columns, path):
+        self.columns, self.path = columns, path
+        self.time = columns["time"]
+
+    def __getitem__(self, name):
+        key = name.lower()
+        if key not in self.columns:
+            raise MeasureError(f"{self.path}: no vector {name}")
+        return self.columns[key]
+
+    def covers(self, start, end):
+        # ngspice prints times to nine digits, so a window may end a rounding past the last point
+        slack = 1e-8 * abs(self.time[-1])
+        if start < self.time[0] - slack or end > self.time[-1] + slack:
+            raise MeasureError(f"{self.path}: the window {start:.4g} to {end:.4g} s lies outside the run")
+
+    def at(self, name, when):
+        self.covers(when, when)
+        values, time = self[name], self.time
+        when = min(max(when, time[0]), time[-1])
+        low, high = 0, len(time) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if time[middle] <= when:
+                low = middle
+            else:
+                high = middle
+        if time[high] == time[low]:
+            return values[high]
+        share = (when - time[low]) / (time[high] - time[low])
+        return values[low] + share * (values[high] - values[low])
+
+    def crossings(self, name, level, start=None, end=None):
+        """(time, +1 rising or -1 falling) for each crossing of level inside the window."""
+        values, time, found = self[name], self.time, []
+        for index in range(1, len(time)):
+            before, after = values[index - 1] - level, values[index] - level
+            if (before < 0) != (after < 0) and before != after:
+                when = time[index - 1] + (time[index] - time[index - 1]) * before / (before - after)
+                if (start is None or when >= start) and (end is None or when <= end):
+                    found.append((when, 1 if after > before else -1))
+        return found
+
+    def window(self, name, start, end):
+        """(times, values) inside a window, with both ends interpolated."""
+        self.covers(start, end)
+        inside = [(t, v) for t, v in zip(self.time, self[name]) if start < t < end]
+        return [start] + [t for t, _ in inside] + [end], [self.at(name, start)] + [v for _, v in inside] + [self.at(name, end)]
+
+    def average(self, name, start, end):
+        times, values = self.window(name, start, end)
+        area = sum((t1 - t0) * (v0 + v1) / 2 for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]))
+        return area / (end - start)
+
+    def extreme(self, name, start, end, pick):
+        return pick(self.window(name, start, end)[1])
+
+
+# readback
+
+def word_errors(waves, when, expected, vdd):
+    """Wrong bits of DOUT at one instant. A level between 30% and 70% of vdd counts as wrong."""
+    errors = 0
+    for bit in range(BITS):
+        volts = waves.at(f"v(dout{bit})", when)
+        want = (expected >> bit) & 1
+        if not (volts > 0.7 * vdd if want else volts < 0.3 * vdd):
+            errors += 1
+    return errors
+
+
+def readback(schedule, waves, vdd, invert=False):
+    """Wrong DOUT bits over every cycle after the first read, and the count of reads checked."""
+    samples = schedule.expected()
+    if not any(read for _, _, read in samples):
+        raise MeasureError(f"{schedule.name}: the schedule reads nothing")
+    mask = pattern.WORD_MASK * invert
+    errors = sum(word_errors(waves, when, word ^ mask, vdd) for when, word, _ in samples)
+    return errors, sum(read for _, _, read in samples)
+
+
+def level_of(code):
+    return VREF + TRIM_STEP * (code - 1.5)
+
+
+def settled_hold(waves, level, start, end):
+    """Time that VCELL stays within BAND of level up to end, counted from its last entry into the band."""
+    times, values = waves.window("vcell", start, end)
+    if abs(values[-1] - level) > BAND:
+        return 0.0
+    entry = start
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        if abs(v0 - level) > BAND >= abs(v1 - level):
+            edge = level + BAND if v0 > level else level - BAND
+            entry = t0 + (t1 - t0) * (v0 - edge) / (v0 - v1)
+    return end - entry
+
+
+# bench figures
+
+def read_params(folder, name):
+    path = Path(folder) / f"{name}.params"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no parameter file")
+    values = {}
+    for line in path.read_text().split("\n"):
+        if not line.strip():
+            continue
+        key, equals, value = line.partition("=")
+        try:
+            values[key.strip()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable line {line!r}") from None
+        if not equals:
+            raise MeasureError(f"{path}: unreadable line {line!r}")
+    return values
+
+
+def function_figures(folder, vdd):
+    waves = load(Path(folder) / "function.dat")
+    errors, reads = readback(pattern.function(), waves, vdd)
+    return {"errors": errors, "reads_checked": reads}
+
+
+def falling_edge(waves, name, vdd, start, end):
+    found = [when for when, sense in waves.crossings(name, vdd / 2, start, end) if sense < 0]
+    if not found:
+        raise MeasureError(f"{waves.path}: {name} never falls between {start:.4g} and {end:.4g} s")
+    return found[0]
+
+
+def retention_figures(folder, vdd, name="retention"):
+    schedule = pattern.retention()
+    level = read_params(folder, name)["level_v"]
+    cycles = schedule.timed()
+    wake_edge = next(cycle.edge for cycle in cycles if cycle.gap)
+    passes = []
+    for invert in (0, 1):
+        waves = load(Path(folder) / f"{name}_{invert}.dat")
+        errors, _ = readback(schedule, waves, vdd, invert=bool(invert))
+        discharged = falling_edge(waves, "dis", vdd, cycles[0].edge, wake_edge)
+        hold = settled_hold(waves, level, discharged, wake_edge)
+        settled = wake_edge - hold
+        passes.append({
+            "errors": errors,
+            "settled_hold_us": hold * 1e6,
+            "rail_after_discharge_v": waves.at("vcell", discharged),
+            "rail_min_v": waves.extreme("vcell", discharged, wake_edge, min),
+            "level_error_mv": (waves.at("vcell", wake_edge) - level) * 1e3,
+            "overshoot_mv": (waves.extreme("vcell", settled, wake_edge, max) - level) * 1e3 if hold else math.nan,
+        })
+    worst = {
+        "errors": sum(one["errors"] for one in passes),
+        "settled_hold_us": min(one["settled_hold_us"] for one in passes),
+        "rail_after_discharge_v": min(one["rail_after_discharge_v"] for one in passes),
+        "rail_min_v": min(one["rail_min_v"] for one in passes),
+        "level_error_mv": max((one["level_error_mv"] for one in passes), key=abs),
+        "overshoot_mv": max(one["overshoot_mv"] for one in passes),
+        "level_v": level,
+    }
+    return worst
+
+
+def retention_low_figures(folder, vdd):
+    return retention_figures(folder, vdd, "retention_low")
+
+
+def wake_figures(folder, vdd):
+    schedule = pattern.wake()
+    waves = load(Path(folder) / "wake.dat")
+    cycles = schedule.timed()
+    releases = [cycles[index - 1].edge for index, cycle in enumerate(cycles) if "sleep" in cycle.at_hold]
+    times = []
+    for release in releases:
+        fall = falling_edge(waves, "v(sleep)", vdd, release, release + pattern.PERIOD)
+        rises = [when for when, sense in waves.crossings("v(ready)", vdd / 2, fall) if sense > 0]
+        if not rises:
+            raise MeasureError(f"{waves.path}: READY never rises after the release at {fall:.4g} s")
+        times.append(rises[0] - fall)
+    first_reads = [index for index, cycle in enumerate(cycles) if cycle.reads and index and not cycles[index - 1].executes]
+    if len(first_reads) != len(releases):
+        raise MeasureError(f"wake: {len(first_reads)} first reads for {len(releases)} releases")
+    memory = dict(schedule.preload)
+    first_errors = sum(word_errors(waves, cycles[index].edge + pattern.PERIOD - pattern.SAMPLE_BEFORE_EDGE,
+                                   memory[cycles[index].addr], vdd) for index in first_reads)
+    errors, _ = readback(schedule, waves, vdd)
+    return {"wake_ns": max(times) * 1e9, "first_read_errors": first_errors, "dout_errors": errors, "releases": len(times)}
+
+
+def read_access_figures(folder, vdd):
+    schedule = pattern.read_access()
+    waves = load(Path(folder) / "read_access.dat")
+    reads = [cycle for cycle in schedule.timed() if cycle.reads]
+    delays, missing = [], 0
+    for cycle in reads[1:]:
+        rise = [when for when, sense in waves.crossings("v(clk)", vdd / 2, cycle.edge - 1e-9, cycle.edge + 1e-9) if sense > 0]
+        fall = [when for when, sense in waves.crossings("v(clk)", vdd / 2, cycle.edge, cycle.edge + pattern.PERIOD) if sense < 0]
+        if not rise or not fall:
+            raise MeasureError(f"{waves.path}: no clock pulse at {cycle.edge:.4g} s")
+        for bit in range(BITS):
+            found = waves.crossings(f"v(dout{bit})", vdd / 2, rise[0], fall[0])
+            if found:
+                delays.append(found[-1][0] - rise[0])
+            else:
+                missing += 1
+    errors, _ = readback(schedule, waves, vdd)
+    return {"access_ns": max(delays) * 1e9 if delays and not missing else math.nan, "read_errors": errors, "late_bits": missing}
+
+
+SLEEP_WINDOW = 10e-6
+
+
+def sleep_current_figures(folder, vdd):
+    schedule = pattern.sleep_current()
+    cycles = schedule.timed()
+    stopped = next(cycle for cycle in cycles if cycle.gap)
+    awake = (stopped.edge - stopped.gap + 1e-6, stopped.edge - 2e-9)
+    asleep = (schedule.stop - SLEEP_WINDOW, schedule.stop - 1e-9)
+    reference = load(Path(folder) / "sleep_current_0.dat")
+    corner = load(Path(folder) / "sleep_current_1.dat")
+    awake_ua = reference.average("ivddr", *awake) * 1e6
+    sleep_ua = (corner.average("ivddr", *asleep) + corner.average("ibias", *asleep)) * 1e6
+    if awake_ua <= 0:
+        raise MeasureError(f"the awake array current is {awake_ua:.4g} uA, not a leakage")
+    return {
+        "sleep_ratio": sleep_ua / awake_ua,
+        "sleep_ua": sleep_ua,
+        "awake_ua": awake_ua,
+        "bias_ua": corner.average("ibias", *asleep) * 1e6,
+        "vdd_sleep_leak_ua": corner.average("ivdd", *asleep) * 1e6,
+        "sleep_rail_v": corner.at("vcell", asleep[1]),
+        "sleep_rail_drift_mv": (corner.at("vcell", asleep[1]) - corner.at("vcell", asleep[0])) * 1e3,
+    }
+
+
+def active_power_figures(folder, vdd):
+    schedule = pattern.active_power()
+    waves = load(Path(folder) / "active_power.dat")
+    accesses = [cycle for cycle in schedule.timed() if cycle.ce]
+    start = accesses[0].edge
+    end = start + len(accesses) * pattern.PERIOD
+    power = vdd * (waves.average("ivdd", start, end) + waves.average("ivddr", start, end))
+    errors, _ = readback(schedule, waves, vdd)
+    return {"power_uw": power * 1e6, "read_errors": errors}
+
+
+FIGURES = {"function": function_figures, "retention": retention_figures, "retention_low": retention_low_figures,
+           "wake": wake_figures, "read_access": read_access_figures, "sleep_current": sleep_current_figures,
+           "active_power": active_power_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply (default $SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder or arguments.vdd is None:
+        parser.error("give the run folder and vdd, or run under signoff")
+    try:
+        figures = FIGURES[arguments.bench](arguments.folder, float(arguments.vdd))
+    except MeasureError as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+rsram retention one trim step low: checkerboard and its inverse held on the regulated rail, woken and read back
+.param vdd=1.2
+.param pattern=0
+.include macro.inc
+.include retention.stim
+.param trim_offset=-1
+
+VDD VDD 0 {vdd}
+VDDR VDDR 0 {vdd}
+
+.option method=gear klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+.tran 1u {tstop} 0 1u
+
+.control
+set wr_singlescale
+set wr_vecnames
+echo "level_v = $&level_v" > retention_low.params
+save v(clk) v(ready) v(sleep) v(xdut.vcell) v(xdut.dis) v(xdut.hdr_off) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
+run
+let vcell = v(xdut.vcell)
+let dis = v(xdut.dis)
+let hdr_off = v(xdut.hdr_off)
+wrdata retention_low_0.dat v(clk) v(ready) v(sleep) vcell dis hdr_off v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
+alterparam pattern=1
+reset
+run
+let vcell = v(xdut.vcell)
+let dis = v(xdut.dis)
+let hdr_off = v(xdut.hdr_off)
+wrdata retention_low_1.dat v(clk) v(ready) v(sleep) vcell dis hdr_off v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
+.endc
+.end

@@ -1,0 +1,8 @@
+module small(A, Y);
+  input A;
+  output Y;
+  sg13g2_inv_3 g0 (
+    .A(A),
+    .Y(Y)
+  );
+endmodule

@@ -1,0 +1,176 @@
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "benches" / "drv.py"
+sys.path.insert(0, str(ROOT / "benches"))
+import drv  # noqa: E402
+
+# rail from 0.5 V down to 0.02 V in 20 mV steps
+RAIL = [round(0.5 - 0.02 * step, 3) for step in range(25)]
+
+
+def cell_wave(bit, lost_between=None):
+    """Q and QB of a cell holding bit, which flips halfway between two rail samples."""
+    q, qb = [], []
+    lost = False
+    for rail in RAIL:
+        if lost_between and rail <= lost_between[1]:
+            lost = True
+        high, low = (0.0, rail) if lost else (rail, 0.0)
+        if lost_between and rail == lost_between[0]:
+            high, low = 0.5 * rail + 0.05, 0.5 * rail - 0.05
+        if lost_between and rail == lost_between[1]:
+            high, low = 0.5 * rail - 0.05, 0.5 * rail + 0.05
+        q.append(high if bit else low)
+        qb.append(low if bit else high)
+    return q, qb
+
+
+def write_run(directory, well, bit, losses=None):
+    """One waveform file as the bench writes it; losses maps a cell to its two rail samples."""
+    losses = losses or {}
+    names = ["time", "v(vcell)"]
+    columns = [[0.02 * step for step in range(len(RAIL))], RAIL]
+    for cell in range(drv.CELLS):
+        q, qb = cell_wave(bit, losses.get(cell))
+        names += [f"v(x{cell}.q)", f"v(x{cell}.qb)"]
+        columns += [q, qb]
+    lines = [" ".join(f"{name:>18}" for name in names)]
+    for row in zip(*columns):
+        lines.append(" ".join(f"{value:18.10e}" for value in row))
+    Path(drv.run_file(directory, well, bit)).write_text("\n".join(lines) + "\n")
+
+
+def write_set(directory, losses_by_run=None):
+    losses_by_run = losses_by_run or {}
+    for well, bit in drv.RUNS:
+        write_run(directory, well, bit, losses_by_run.get((well, bit)))
+
+
+def run_script(*args):
+    return subprocess.run([sys.executable, str(SCRIPT), *args], capture_output=True, text=True,
+                          cwd=ROOT, env={"PATH": "/usr/bin:/bin"})
+
+
+def figures(output):
+    result = {}
+    for line in output.splitlines():
+        if " = " in line and not line.startswith("*"):
+            name, value = line.split(" = ")
+            result[name.strip()] = float(value)
+    return result
+
+
+class KnownDrv(unittest.TestCase):
+    def test_q_holding_one(self):
+        # cell 5 holding 1 flips between 0.22 V and 0.20 V, midway in its margin
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory, {("108", 1): {5: (0.22, 0.20)}})
+            self.assertEqual(drv.worst_drv(directory)[1:], ("108", 1, 5))
+            result = run_script("--dir", directory, "--level", "0.4375")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            values = figures(result.stdout)
+            self.assertAlmostEqual(values["drv_mv"], 210.0, delta=0.5)
+            self.assertAlmostEqual(values["guard_mv"], 227.5, delta=0.5)
+
+    def test_q_holding_zero(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory, {("132", 0): {11: (0.32, 0.30)}})
+            drv_volts, well, bit, cell = drv.worst_drv(directory)
+            self.assertAlmostEqual(drv_volts, 0.310, delta=0.0005)
+            self.assertEqual((well, bit, cell), ("132", 0, 11))
+
+    def test_cells_that_hold_report_the_lowest_rail(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory)
+            self.assertAlmostEqual(drv.worst_drv(directory)[0], RAIL[-1], delta=1e-9)
+
+    def test_swapped_nodes_fail(self):
+        # QB high while the run stores 1: the cell does not start in its state
+        q, qb = cell_wave(1)
+        with self.assertRaises(drv.InputError):
+            drv.cell_drv(RAIL, qb, q, 1)
+
+
+class WorstOfUnequal(unittest.TestCase):
+    def check(self, losses, expected_volts, expected_where):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory, losses)
+            drv_volts, well, bit, cell = drv.worst_drv(directory)
+            self.assertAlmostEqual(drv_volts, expected_volts, delta=0.0005)
+            self.assertEqual((well, bit, cell), expected_where)
+
+    def test_cells_in_one_run_both_orders(self):
+        self.check({("108", 1): {2: (0.28, 0.26), 9: (0.18, 0.16)}}, 0.270, ("108", 1, 2))
+        self.check({("108", 1): {2: (0.18, 0.16), 9: (0.28, 0.26)}}, 0.270, ("108", 1, 9))
+
+    def test_runs_both_orders(self):
+        self.check({("108", 1): {3: (0.26, 0.24)}, ("132", 0): {7: (0.30, 0.28)}}, 0.290, ("132", 0, 7))
+        self.check({("108", 1): {3: (0.30, 0.28)}, ("132", 0): {7: (0.26, 0.24)}}, 0.290, ("108", 1, 3))
+
+
+class Level(unittest.TestCase):
+    def test_trim_expression(self):
+        path = str(CASES / "drv_trim.spice")
+        self.assertEqual(drv.trim_code(path, 0), 1)
+        self.assertEqual(drv.trim_code(path, 1), 3)
+        self.assertEqual(drv.trim_code(path, 2), 2)
+        self.assertAlmostEqual(drv.nominal_level(drv.trim_code(path, 1)), 0.4875)
+
+    def test_missing_trim_file_means_code_one(self):
+        self.assertEqual(drv.trim_code(str(CASES / "drv_no_such_trim.spice"), 1), 1)
+        self.assertAlmostEqual(drv.nominal_level(1), 0.4375)
+
+    def test_level_from_trim_file(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory, {("108", 1): {5: (0.22, 0.20)}})
+            result = run_script("--dir", directory, "--trim", str(CASES / "drv_trim.spice"),
+                                "--process-id", "1")
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures(result.stdout)["guard_mv"], 487.5 - 210.0, delta=0.5)
+
+    def test_garbled_trim_file_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory)
+            result = run_script("--dir", directory, "--trim", str(CASES / "drv_trim_garbled.spice"),
+                                "--process-id", "1")
+            self.assertNotEqual(result.returncode, 0)
+
+
+class BadInput(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory)
+            Path(drv.run_file(directory, "132", 0)).unlink()
+            result = run_script("--dir", directory, "--level", "0.4375")
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("guard_mv", result.stdout)
+
+    def test_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory)
+            shutil.copy(CASES / "drv_garbled.txt", drv.run_file(directory, "108", 0))
+            result = run_script("--dir", directory, "--level", "0.4375")
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("guard_mv", result.stdout)
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory)
+            path = Path(drv.run_file(directory, "108", 1))
+            path.write_text(path.read_text().replace("v(x15.qb)", "v(x15.qc)"))
+            result = run_script("--dir", directory, "--level", "0.4375")
+            self.assertNotEqual(result.returncode, 0)
+
+    def test_no_folder_fails(self):
+        self.assertNotEqual(run_script("--level", "0.4375").returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

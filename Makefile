@@ -23,7 +23,7 @@ build/rsram_seq.spice: build/rsram_seq.v scripts/seq_spice.py
 array: design/rs_array.spice
 
 design/rs_array.spice: design/rs_array.py
-	$(PYTHON) design/rs_array.py -o $@
+	$(PYTHON) design/rs_array.py $@
 
 stimuli: $(BENCHES:%=benches/%.stim)
 

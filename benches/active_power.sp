@@ -7,7 +7,9 @@ rsram active power: alternating writes and reads at 100 MHz
 VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 
-.option method=gear klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* A looser charge tolerance halves the time points of an active cycle. The current tolerance stays at
+* its default, because a looser one lets the cells drift through a long hold at 0.44 V.
+.option method=gear klu vntol=1e-5 chgtol=1e-13
 .tran 0.5n {tstop} 0 0.5n
 
 .control

@@ -29,8 +29,8 @@ def load(path):
         raise MeasureError(f"{path}: no such waveform file")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise MeasureError(f"{path}: the first line is not a header that starts with time")
+    if len(names) < 2 or names[0] not in ("time", "frequency"):
+        raise MeasureError(f"{path}: the first line is not a header that starts with time or frequency")
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -56,7 +56,7 @@ def load(path):
 class Waves:
     def __init__(self, columns, path):
         self.columns, self.path = columns, path
-        self.time = columns["time"]
+        self.time = columns.get("time") or columns["frequency"]
 
     def __getitem__(self, name):
         key = name.lower()
@@ -196,14 +196,16 @@ def retention_figures(folder, vdd, name="retention"):
         errors, _ = readback(schedule, waves, vdd, invert=bool(invert))
         discharged = falling_edge(waves, "dis", vdd, cycles[0].edge, wake_edge)
         hold = settled_hold(waves, level, discharged, wake_edge)
-        settled = wake_edge - hold
+        times, rail = waves.window("vcell", discharged, wake_edge)
+        lowest = min(range(len(rail)), key=rail.__getitem__)
         passes.append({
             "errors": errors,
             "settled_hold_us": hold * 1e6,
             "rail_after_discharge_v": waves.at("vcell", discharged),
             "rail_min_v": waves.extreme("vcell", discharged, wake_edge, min),
             "level_error_mv": (waves.at("vcell", wake_edge) - level) * 1e3,
-            "overshoot_mv": (waves.extreme("vcell", settled, wake_edge, max) - level) * 1e3 if hold else math.nan,
+            # a rail restored from below would rise again after its minimum
+            "overshoot_mv": (max(rail[lowest:]) - rail[lowest]) * 1e3,
         })
     worst = {
         "errors": sum(one["errors"] for one in passes),
@@ -300,7 +302,42 @@ def active_power_figures(folder, vdd):
     return {"power_uw": power * 1e6, "read_errors": errors}
 
 
-FIGURES = {"function": function_figures, "retention": retention_figures, "retention_low": retention_low_figures,
+def stability_figures(folder, vdd):
+    """Phase margin of the loop gain that the deck writes as loop_re and loop_im over frequency."""
+    waves = load(Path(folder) / "stability_ac.dat")
+    operating = read_params(folder, "stability")
+    frequency = waves.time
+    magnitude = [math.hypot(re, im) for re, im in zip(waves["loop_re"], waves["loop_im"])]
+    phase, previous = [], 0.0
+    for re, im in zip(waves["loop_re"], waves["loop_im"]):
+        angle = math.degrees(math.atan2(im, re))
+        angle += 360 * round((previous - angle) / 360)
+        phase.append(angle)
+        previous = angle
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"{waves.path}: the loop gain starts at {phase[0]:.0f} degrees, so the feedback is not negative")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"{waves.path}: the loop gain is {magnitude[0]:.3g} at the lowest frequency, below one")
+    for index in range(1, len(frequency)):
+        if magnitude[index] <= 1 < magnitude[index - 1]:
+            share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+            unity = math.exp(math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1])))
+            crossing = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            break
+    else:
+        raise MeasureError(f"{waves.path}: the loop gain never falls to one")
+    return {
+        "phase_margin_deg": 180 + crossing,
+        "unity_gain_hz": unity,
+        "dc_gain_db": 20 * math.log10(magnitude[0]),
+        "dc_level_v": operating["dc_level_v"],
+        "level_error_mv": (operating["dc_level_v"] - operating["level_v"]) * 1e3,
+        "pass_current_na": operating["pass_current_na"],
+        "tail_drain_v": operating["tail_drain_v"],
+    }
+
+
+FIGURES = {"stability": stability_figures, "function": function_figures, "retention": retention_figures, "retention_low": retention_low_figures,
            "wake": wake_figures, "read_access": read_access_figures, "sleep_current": sleep_current_figures,
            "active_power": active_power_figures}
 

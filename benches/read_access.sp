@@ -7,6 +7,7 @@ rsram read access: ones over a column of zeros and zeros, read in turn
 VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 
+* KLU finds the operating point of the whole macro in seconds, where the default solver takes minutes.
 .option method=gear klu
 .tran 0.1n {tstop} 0 0.1n
 

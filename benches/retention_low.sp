@@ -8,7 +8,9 @@ rsram retention one trim step low: checkerboard and its inverse held on the regu
 VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 
-.option method=gear klu abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* A looser charge tolerance halves the time points of an active cycle. The current tolerance stays at
+* its default, because a looser one lets the cells drift through a long hold at 0.44 V.
+.option method=gear klu vntol=1e-5 chgtol=1e-13
 .tran 1u {tstop} 0 1u
 
 .control

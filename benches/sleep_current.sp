@@ -10,6 +10,7 @@ rsram sleep current: idle awake at 1.2 V, then asleep, and the same again at the
 VDD VDD 0 {vin}
 VDDR VDDR 0 {vin}
 
+* KLU finds the operating point of the whole macro in seconds, where the default solver takes minutes.
 .option method=gear klu
 .tran 1u {tstop} 0 1u
 

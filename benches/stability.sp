@@ -3,6 +3,7 @@ Retention regulator loop gain at the sleep load
 .param process_id=0
 .include design/trim.spice
 .param level = {0.45 + 0.025*(trim_code - 1.5)}
+.csparam level={level}
 
 * supplies
 VDDR vddr 0 {vdd}
@@ -291,27 +292,26 @@ RH15C13 vcell xarray.xr15c13.q 1meg ac=1t
 RH15C14 xarray.xr15c14.q 0 1meg ac=1t
 RH15C15 vcell xarray.xr15c15.q 1meg ac=1t
 
-* level printed against
-VLEVEL level 0 {level}
-
 * loop probe, a series voltage injection at the feedback gate written as its Norton pair across the sense link
 IPROBEIN 0 xreg.fb dc 0 ac 1
 IPROBEOUT vcell 0 dc 0 ac 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let dc_level_v = v(vcell)
-let level_error_mv = 1000*(v(vcell) - v(level))
 let pass_current_na = 1e9*@n.xreg.xmps.nsg13_lv_pmos[ids]
 let tail_drain_v = v(xreg.tail)
-print dc_level_v level_error_mv pass_current_na tail_drain_v
+echo "dc_level_v = $&dc_level_v" > stability.params
+echo "level_v = $&level" >> stability.params
+echo "pass_current_na = $&pass_current_na" >> stability.params
+echo "tail_drain_v = $&tail_drain_v" >> stability.params
 ac dec 20 1 1g
 let loop = -v(vcell)/v(xreg.fb)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac unity_gain_hz when loop_db=0 fall=1
-meas ac crossing_phase find loop_phase when loop_db=0 fall=1
-let phase_margin_deg = 180 + crossing_phase
-print phase_margin_deg
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata stability_ac.dat loop_re loop_im
 .endc
+.end

@@ -14,7 +14,7 @@ XMBC IBIAS IBIAS NB  VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XMB  NB    NB    VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit of every mirror, long for matching
 
 * tail, 3 units, cut at the source by REG_EN
-XTC  TAIL IBIAS TD VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XTC  TAIL IBIAS TD VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 x XMBC, same current density
 XMT0 TD NB TS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMT1 TD NB TS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMT2 TD NB TS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -46,7 +46,8 @@ XSC1 SC1 T1B  TAIL VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XMP1 MIR MIR VDDR VDDR sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP2 PG  MIR VDDR VDDR sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* pass device and disable pull-up
+* pass device and disable pull-ups
 XMPS VCELL PG VDDR VDDR sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 4x the mirror, PG meets MIR near 60 nA, mid-range of the load, small for the PG pole
-XMPU PG REG_EN VDDR VDDR sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long L, low leakage into PG
+XMPU PG  REG_EN VDDR VDDR sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long L, low leakage into PG
+XMPM MIR REG_EN VDDR VDDR sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ left floating, MIR stalls the transient at ss 1.32 V
 .ends rs_reg

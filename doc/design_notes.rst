@@ -68,6 +68,62 @@ RC delay for CLKD
    A poly resistor and MIM capacitor in place of the delay cells spread just as much between ss and
    ff, since both move with the corner, so the delay cells stayed.
 
+Rail and regulator
+------------------
+
+Loop gain read zero at the VCELL port
+   The feedback gate and the pass drain share VCELL, so a loop break there measured nothing. A
+   small rsil link (about 25 Ohm) now separates the feedback gate (FB) from VCELL, and the stability
+   bench injects across it.
+
+Kit wire resistor refused
+   The kit's ``Rparasitic`` has no form that the sign-off netlist reader accepts, so the sense link
+   is an rsil.
+
+Array operating point metastable
+   With no help, every cell of the array settled at Q = QB of about 0.14 V in the operating point
+   and drew crowbar current, 3.9 uA at ff 100 C against about 0.23 uA. ``.nodeset`` stopped
+   converging beyond about 128 cells. The stability bench holds each storage node through 1 MOhm
+   (open at AC) to a checkerboard while the operating point is found, which leaves at most 0.12 nA in
+   a hold once the cells resolve.
+
+Bias mirror current at ff 100 C
+   Long mirror NMOS run at about 30 mV of Vgs there, where their current depends strongly on drain
+   voltage, and the tail and sink came out at 1.8 to 2 times their ratio. A cascode mirror brings it
+   to 1.37 times (sink 27 nA and tail 42 nA against 20 and 30).
+
+Uneven trim step
+   The TRIM1 step was 62 mV instead of 50 mV because the segments had different finger widths. All
+   segments now use the same 0.3 um fingers.
+
+Phase margin at ff 100 C
+   With trim segments and a wide pair on the PG side the margin fell to 48 degrees. All trim moved
+   to the feedback side, the pair went to L = 0.3 um at half the width, and the pass device and
+   mirror shrank, which gives 61 degrees.
+
+Tail headroom at ss 0 C
+   The tail had 85 mV at ss 0 C. Input devices at L = 0.3 um, with their lower threshold, give
+   175 mV.
+
+Floating mirror with the regulator off
+   A transient at ss 1.32 V stalled for more than 30 minutes with REG_EN low, because MIR floated. A
+   pull-up on MIR fixed it.
+
+Clamp too narrow
+   The first clamp (0.3 um) ended the discharge at 0.95 V. At 2.2 um it ends at 0.473 V at ff
+   100 C, 1.08 V, above the level.
+
+Level error at ff 100 C
+   With a pass-to-mirror ratio of 2 the level was 14.5 mV low at ff 100 C. A ratio of 4 puts the
+   balance near 60 nA and the error at -6.8 mV.
+
+Header restore against its leakage
+   A header whose off-leakage stays under the 20 nA sink (24 um at L = 0.3 um, 17.6 nA at ff
+   100 C) restores VCELL to within 20 mV of VDDR in 11.4 ns at ss 1.08 V 0 C, not within the 10 ns
+   cycle that the plan asked. Off-leakage times on-resistance is about the same at any channel
+   length. We kept the header, because the first access after wake comes two edges after the
+   header turns on, and the wake bench reads correctly after it.
+
 Whole macro
 -----------
 
@@ -76,3 +132,10 @@ Operating point with the sparse solver
    and a read bench of eight cycles ran for over eight CPU minutes. Every point's matrix factor was
    the cost. KLU (``.option klu``) finds the same operating point in about 9 s, and a cycle costs
    about 25 s at tt, most of it in device evaluation.
+
+Data lost in a long hold under a loose current tolerance
+   Run with ``abstol=1e-10`` to save time, the retention bench at tt 1.08 V read back 384 wrong
+   bits after a 150 us hold, while a 3 us hold read back correctly. Picoamp cell currents at 0.44 V
+   sit far below a 100 pA convergence tolerance, so the storage nodes drifted numerically. The whole-
+   macro benches keep the default current tolerance and loosen only the charge and voltage
+   tolerances (``chgtol=1e-13 vntol=1e-5``), and the same run then reads back with no error.

@@ -324,3 +324,53 @@ class ActivePower(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Stability(unittest.TestCase):
+    """A loop A0 / ((1 + jf/p1)(1 + jf/p2)) with a known unity-gain frequency and phase margin."""
+
+    A0, P1, P2 = 1000.0, 100.0, 100e3
+
+    def loop(self, f, sign=1):
+        value = self.A0 / ((1 + 1j * f / self.P1) * (1 + 1j * f / self.P2))
+        return sign * value
+
+    def exact(self):
+        low, high = self.P1, 1e9
+        for _ in range(200):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if abs(self.loop(middle)) > 1 else (low, middle)
+        phase = math.degrees(math.atan2(self.loop(low).imag, self.loop(low).real))
+        return low, 180 + phase
+
+    def write(self, folder, sign=1, params=True):
+        frequencies = [10 ** (index / 40) for index in range(0, 40 * 9 + 1)]
+        values = [self.loop(f, sign) for f in frequencies]
+        write_waves(Path(folder) / "stability_ac.dat", {"frequency": frequencies, "loop_re": [v.real for v in values],
+                                                         "loop_im": [v.imag for v in values]})
+        if params:
+            Path(folder, "stability.params").write_text("dc_level_v = 0.441\nlevel_v = 0.4375\npass_current_na = 25\ntail_drain_v = 0.3\n")
+
+    def test_known_margin(self):
+        unity, margin = self.exact()
+        # about 51.8 degrees at about 78.6 kHz for these poles
+        self.assertAlmostEqual(margin, 51.8, delta=0.2)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder)
+            figures = measure.stability_figures(folder, 1.2)
+        self.assertAlmostEqual(figures["phase_margin_deg"], margin, delta=0.5)
+        self.assertAlmostEqual(figures["unity_gain_hz"] / unity, 1, delta=0.01)
+        self.assertAlmostEqual(figures["dc_gain_db"], 60, delta=0.01)
+        self.assertAlmostEqual(figures["level_error_mv"], 3.5, places=6)
+
+    def test_positive_feedback_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, sign=-1)
+            with self.assertRaises(measure.MeasureError):
+                measure.stability_figures(folder, 1.2)
+
+    def test_missing_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, params=False)
+            with self.assertRaises(measure.MeasureError):
+                measure.stability_figures(folder, 1.2)

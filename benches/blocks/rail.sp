@@ -104,7 +104,7 @@ let level_error_mv = (rail_end_v - level)*1000
 
 * rebound above the settled rail, after the last approach to within 0.2 mV of the sleep minimum
 let floor_v = rail_min_v + 2e-4
-meas tran t_floor when v(vcell)=$&floor_v fall=last
+meas tran t_floor when v(vcell)=$&floor_v fall=last from=$&t_retain to=$&t_wake
 meas tran rail_rebound_v max v(vcell) from=$&t_floor to=$&t_wake
 let overshoot_mv = (rail_rebound_v - rail_end_v)*1000
 

@@ -7,8 +7,10 @@ rsram read access: ones over a column of zeros and zeros, read in turn
 VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 
-* KLU finds the operating point of the whole macro in seconds, where the default solver takes minutes.
-.option method=gear klu
+* KLU finds the operating point of the whole macro in seconds, where the default solver takes
+* minutes. Keep chgtol at its default: a looser one let cells flip in a long hold at ss and miswrote
+* rows at sf. xmu below 0.5 damps the trapezoidal ringing that stopped a long hold at ss.
+.option klu vntol=1e-5 xmu=0.45
 .tran 0.1n {tstop} 0 0.1n
 
 .control

@@ -7,9 +7,10 @@ rsram retention: checkerboard and its inverse held on the regulated rail, woken 
 VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 
-* A looser charge tolerance halves the time points of an active cycle. The current tolerance stays at
-* its default, because a looser one lets the cells drift through a long hold at 0.44 V.
-.option method=gear klu vntol=1e-5 chgtol=1e-13
+* KLU finds the operating point of the whole macro in seconds, where the default solver takes
+* minutes. Keep chgtol at its default: a looser one let cells flip in a long hold at ss and miswrote
+* rows at sf. xmu below 0.5 damps the trapezoidal ringing that stopped a long hold at ss.
+.option klu vntol=1e-5 xmu=0.45
 .tran 1u {tstop} 0 1u
 
 .control

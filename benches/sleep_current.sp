@@ -10,8 +10,10 @@ rsram sleep current: idle awake at 1.2 V, then asleep, and the same again at the
 VDD VDD 0 {vin}
 VDDR VDDR 0 {vin}
 
-* KLU finds the operating point of the whole macro in seconds, where the default solver takes minutes.
-.option method=gear klu
+* KLU finds the operating point of the whole macro in seconds, where the default solver takes
+* minutes. Keep chgtol at its default: a looser one let cells flip in a long hold at ss and miswrote
+* rows at sf. xmu below 0.5 damps the trapezoidal ringing that stopped a long hold at ss.
+.option klu vntol=1e-5 xmu=0.45
 .tran 1u {tstop} 0 1u
 
 .control

@@ -133,9 +133,19 @@ Operating point with the sparse solver
    the cost. KLU (``.option klu``) finds the same operating point in about 9 s, and a cycle costs
    about 25 s at tt, most of it in device evaluation.
 
-Data lost in a long hold under a loose current tolerance
-   Run with ``abstol=1e-10`` to save time, the retention bench at tt 1.08 V read back 384 wrong
-   bits after a 150 us hold, while a 3 us hold read back correctly. Picoamp cell currents at 0.44 V
-   sit far below a 100 pA convergence tolerance, so the storage nodes drifted numerically. The whole-
-   macro benches keep the default current tolerance and loosen only the charge and voltage
-   tolerances (``chgtol=1e-13 vntol=1e-5``), and the same run then reads back with no error.
+Loose solver tolerances gave false failures
+   To save time the macro benches first ran with ``abstol=1e-10`` and ``chgtol=1e-13``. The
+   retention bench then read back 384 wrong bits at tt 1.08 V after a 150 us hold, every cell of the
+   inverse pattern turned over within a microsecond of the clock stopping at ss 1.32 V, the first read
+   after wake failed at sf 1.08 V, and the function bench read 197 wrong bits at sf. Each case read
+   back correctly with default current and charge tolerances, and the sf function case also with a
+   0.1 ns step limit, so the failures came from steps that the loose tolerances let through, not from
+   the circuit. The macro benches keep the default ``abstol`` and ``chgtol``, loosen only ``vntol``
+   to 10 uV, and use the trapezoidal method, which took about 30% fewer time points than gear at the
+   same tolerances.
+
+Trapezoidal ringing in the hold
+   With the pure trapezoidal method the retention bench stopped at ss 1.32 V with "timestep too
+   small" on CLK 0.38 us into the hold, where the clock node rang by microvolts around zero as the
+   step grew. ``xmu=0.45`` damps the method slightly, and the same hold then runs through and holds
+   its data.

@@ -8,9 +8,9 @@ VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 
 * KLU finds the operating point of the whole macro in seconds, where the default solver takes
-* minutes. Keep chgtol at its default: a looser one let cells flip in a long hold at ss and miswrote
-* rows at sf. xmu below 0.5 damps the trapezoidal ringing that stopped a long hold at ss.
-.option klu vntol=1e-5 xmu=0.45
+* minutes. Pure trapezoidal steps let fF storage nodes ring, and when the step grew past 100 ns in
+* a hold whole rows of cells flipped (tt 1.08 V) or the step collapsed (sf); xmu=0.3 damps it.
+.option klu vntol=1e-5 xmu=0.3
 .tran 0.5n {tstop} 0 0.5n
 
 .control

@@ -185,14 +185,15 @@ def falling_edge(waves, name, vdd, start, end):
     return found[0]
 
 
-def retention_figures(folder, vdd, name="retention"):
+def retention_figures(folder, vdd, name="retention", runs=None):
+    """Figures of the held patterns; runs lists (file, inverted) and defaults to both patterns."""
     schedule = pattern.retention()
     level = read_params(folder, name)["level_v"]
     cycles = schedule.timed()
     wake_edge = next(cycle.edge for cycle in cycles if cycle.gap)
     passes = []
-    for invert in (0, 1):
-        waves = load(Path(folder) / f"{name}_{invert}.dat")
+    for file, invert in runs or [(f"{name}_{invert}.dat", invert) for invert in (0, 1)]:
+        waves = load(Path(folder) / file)
         errors, _ = readback(schedule, waves, vdd, invert=bool(invert))
         discharged = falling_edge(waves, "dis", vdd, cycles[0].edge, wake_edge)
         hold = settled_hold(waves, level, discharged, wake_edge)
@@ -220,7 +221,11 @@ def retention_figures(folder, vdd, name="retention"):
 
 
 def retention_low_figures(folder, vdd):
-    return retention_figures(folder, vdd, "retention_low")
+    """One pattern a run, which the deck names in its parameter file."""
+    held = read_params(folder, "retention_low").get("pattern")
+    if held not in (0, 1):
+        raise MeasureError(f"{folder}: retention_low.params names no pattern 0 or 1")
+    return retention_figures(folder, vdd, "retention_low", [("retention_low.dat", int(held))])
 
 
 def wake_figures(folder, vdd):

@@ -1,6 +1,9 @@
-rsram retention one trim step low: checkerboard and its inverse held on the regulated rail, woken and read back
+rsram retention one trim step low: one pattern held on the regulated rail, woken and read back
 .param vdd=1.2
-.param pattern=0
+* One transient a run keeps the whole of CI within its hour: the checkerboard at the low supply and
+* its inverse at the high supply, so each process corner holds both patterns once.
+.param pattern={vdd > 1.2 ? 1 : 0}
+.csparam pattern_held={pattern}
 .include macro.inc
 .include retention.stim
 .param trim_offset=-1
@@ -9,27 +12,21 @@ VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 
 * KLU finds the operating point of the whole macro in seconds, where the default solver takes
-* minutes. Keep chgtol at its default: a looser one let cells flip in a long hold at ss and miswrote
-* rows at sf. xmu below 0.5 damps the trapezoidal ringing that stopped a long hold at ss.
-.option klu vntol=1e-5 xmu=0.45
+* minutes. Pure trapezoidal steps let fF storage nodes ring, and when the step grew past 100 ns in
+* a hold whole rows of cells flipped (tt 1.08 V) or the step collapsed (sf); xmu=0.3 damps it.
+.option klu vntol=1e-5 xmu=0.3
 .tran 1u {tstop} 0 1u
 
 .control
 set wr_singlescale
 set wr_vecnames
 echo "level_v = $&level_v" > retention_low.params
+echo "pattern = $&pattern_held" >> retention_low.params
 save v(clk) v(ready) v(sleep) v(xdut.vcell) v(xdut.dis) v(xdut.hdr_off) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
 run
 let vcell = v(xdut.vcell)
 let dis = v(xdut.dis)
 let hdr_off = v(xdut.hdr_off)
-wrdata retention_low_0.dat v(clk) v(ready) v(sleep) vcell dis hdr_off v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
-alterparam pattern=1
-reset
-run
-let vcell = v(xdut.vcell)
-let dis = v(xdut.dis)
-let hdr_off = v(xdut.hdr_off)
-wrdata retention_low_1.dat v(clk) v(ready) v(sleep) vcell dis hdr_off v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
+wrdata retention_low.dat v(clk) v(ready) v(sleep) vcell dis hdr_off v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
 .endc
 .end

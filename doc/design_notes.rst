@@ -142,10 +142,28 @@ Loose solver tolerances gave false failures
    0.1 ns step limit, so the failures came from steps that the loose tolerances let through, not from
    the circuit. The macro benches keep the default ``abstol`` and ``chgtol``, loosen only ``vntol``
    to 10 uV, and use the trapezoidal method, which took about 30% fewer time points than gear at the
-   same tolerances.
+   same tolerances. Default tolerances alone were not enough (next two notes).
 
 Trapezoidal ringing in the hold
    With the pure trapezoidal method the retention bench stopped at ss 1.32 V with "timestep too
    small" on CLK 0.38 us into the hold, where the clock node rang by microvolts around zero as the
-   step grew. ``xmu=0.45`` damps the method slightly, and the same hold then runs through and holds
-   its data.
+   step grew. ``xmu=0.45`` damped the method slightly, and the same hold then ran through.
+
+Cells flipped when the step grew in a hold
+   With default tolerances and ``xmu=0.45`` the retention bench read 232 wrong bits at tt 1.08 V:
+   rows 1 to 15 of the checkerboard held its inverse before 1 us of the hold had passed, with the
+   rail at 0.57 V, far above any cell's DRV. The step had doubled to 126 ns; the next one was cut
+   to 32 ns and accepted with those storage nodes swapped and ringing by a millivolt from point to
+   point. A swing of a few fF nodes is far below the 10 fC of charge that the step control counts
+   (``chgtol``). The function bench at sf stopped at 391.5 ns with "timestep too small" in a
+   sequencer gate. With ``xmu=0.3`` both ran through: no cell flipped in the first 3 us of the same
+   hold, and the function bench at sf read back with no error. Gear and a 0.1 us step limit in
+   the hold also cured the flip, at 1.3 times the run time and about 1500 more points a hold. The
+   macro benches use ``xmu=0.3``.
+
+Whole CI over its hour
+   The first whole CI run took 81 minutes. signoff runs the rows in the order of the limits, so the
+   ten runs of the stretch row ``retention_trim_lower``, 11 to 19 CPU minutes each in the run before,
+   start last and take two rounds of eight cores. Its bench now holds one pattern a
+   run, the checkerboard at 1.08 V and its inverse at 1.32 V, so each process corner still holds
+   both patterns once.

@@ -211,6 +211,41 @@ class Retention(unittest.TestCase):
             measure.retention_figures(self.folder.name, VDD)
 
 
+class RetentionLow(unittest.TestCase):
+    """The low-trim bench holds one pattern a run and names it in its parameter file."""
+
+    LEVEL = Retention.LEVEL
+    setUp, tearDown, rail, write, expected_hold = (Retention.setUp, Retention.tearDown, Retention.rail, Retention.write,
+                                                   Retention.expected_hold)
+
+    def hold(self, declared, invert):
+        self.write(invert, 0.50, 2e3)
+        Path(self.folder.name, f"retention_{invert}.dat").rename(Path(self.folder.name, "retention_low.dat"))
+        Path(self.folder.name, "retention_low.params").write_text(f"level_v = {self.LEVEL}\npattern = {declared}\n")
+
+    def test_inverse_read_as_declared(self):
+        self.hold(1, 1)
+        figures = measure.retention_low_figures(self.folder.name, VDD)
+        self.assertEqual(figures["errors"], 0)
+        self.assertAlmostEqual(figures["settled_hold_us"], self.expected_hold(0.50, 2e3), delta=0.15)
+
+    def test_wrong_pattern_counts_every_bit(self):
+        for declared, held in ((0, 1), (1, 0)):
+            self.hold(declared, held)
+            self.assertEqual(measure.retention_low_figures(self.folder.name, VDD)["errors"], 256)
+
+    def test_missing_or_odd_pattern_fails(self):
+        self.hold(0, 0)
+        for text in (f"level_v = {self.LEVEL}\n", f"level_v = {self.LEVEL}\npattern = 2\n"):
+            Path(self.folder.name, "retention_low.params").write_text(text)
+            with self.assertRaises(measure.MeasureError):
+                measure.retention_low_figures(self.folder.name, VDD)
+        Path(self.folder.name, "retention_low.dat").unlink()
+        Path(self.folder.name, "retention_low.params").write_text(f"level_v = {self.LEVEL}\npattern = 0\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.retention_low_figures(self.folder.name, VDD)
+
+
 class Wake(unittest.TestCase):
     def setUp(self):
         self.schedule = pattern.wake()

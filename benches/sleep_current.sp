@@ -11,9 +11,9 @@ VDD VDD 0 {vin}
 VDDR VDDR 0 {vin}
 
 * KLU finds the operating point of the whole macro in seconds, where the default solver takes
-* minutes. Pure trapezoidal steps let fF storage nodes ring, and when the step grew past 100 ns in
-* a hold whole rows of cells flipped (tt 1.08 V) or the step collapsed (sf); xmu=0.3 damps it.
-.option klu vntol=1e-5 xmu=0.3
+* minutes. Trapezoidal steps, even damped with xmu=0.3, let fF storage nodes ring until whole rows
+* of cells flipped as the step grew in a hold, and collapsed the step in a clocked run; gear does not.
+.option klu vntol=1e-5 method=gear
 .tran 1u {tstop} 0 1u
 
 .control

@@ -155,11 +155,12 @@ Cells flipped when the step grew in a hold
    rail at 0.57 V, far above any cell's DRV. The step had doubled to 126 ns; the next one was cut
    to 32 ns and accepted with those storage nodes swapped and ringing by a millivolt from point to
    point. A swing of a few fF nodes is far below the 10 fC of charge that the step control counts
-   (``chgtol``). The function bench at sf stopped at 391.5 ns with "timestep too small" in a
-   sequencer gate. With ``xmu=0.3`` both ran through: no cell flipped in the first 3 us of the same
-   hold, and the function bench at sf read back with no error. Gear and a 0.1 us step limit in
-   the hold also cured the flip, at 1.3 times the run time and about 1500 more points a hold. The
-   macro benches use ``xmu=0.3``.
+   (``chgtol``), and ``trtol=14`` made the same hold flip all 256 cells. The function bench at sf
+   stopped at 391.5 ns with "timestep too small" in a sequencer gate. ``xmu=0.3`` cured both of
+   these, but the next whole run flipped all 256 cells of the checkerboard at ss 1.08 V, 0.4 to
+   1 us into the hold, and stopped the function bench at ff at 380.8 ns in the same gate. Gear,
+   which does not ring, held the tt hold and ran the sf function bench through with no error, at
+   about 1.3 times the run time. The macro benches use gear.
 
 Whole CI over its hour
    The first whole CI run took 81 minutes. signoff runs the rows in the order of the limits, so the

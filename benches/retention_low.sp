@@ -1,6 +1,6 @@
 rsram retention one trim step low: one pattern held on the regulated rail, woken and read back
 .param vdd=1.2
-* One transient a run keeps the whole of CI within its hour: the checkerboard at the low supply and
+* One transient a run saves ten transients in the whole of CI: the checkerboard at the low supply and
 * its inverse at the high supply, so each process corner holds both patterns once.
 .param pattern={vdd > 1.2 ? 1 : 0}
 .csparam pattern_held={pattern}

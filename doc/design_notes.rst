@@ -165,6 +165,7 @@ Cells flipped when the step grew in a hold
 Whole CI over its hour
    The first whole CI run took 81 minutes. signoff runs the rows in the order of the limits, so the
    ten runs of the stretch row ``retention_trim_lower``, 11 to 19 CPU minutes each in the run before,
-   start last and take two rounds of eight cores. Its bench now holds one pattern a
-   run, the checkerboard at 1.08 V and its inverse at 1.32 V, so each process corner still holds
-   both patterns once.
+   start last and take two rounds of eight cores. Its bench now holds one pattern a run, the
+   checkerboard at 1.08 V and its inverse at 1.32 V, so each process corner still holds both
+   patterns once. With gear at default tolerances the next whole run still took 83 minutes (commit
+   c81c1e0), since one tt run of function or retention takes 26 to 29 CPU minutes. This is open.

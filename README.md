@@ -59,10 +59,32 @@ coverage are in `doc/design_review.rst`, and the failures met while designing in
 ## Results
 
 Every figure below comes from schematic simulation in ngspice on the kit's models, with junction
-areas and estimated wire loads, and was printed by `signoff run signoff/rsram.toml` (run
-RESULTS_RUN). No figure comes from the model or an extracted layout yet.
+areas and estimated wire loads, and was printed by `signoff run signoff/rsram.toml` in
+the whole `.ci/run` of commit c81c1e0 on a clean clone, 2026-12-24. No figure comes from the model or an
+extracted layout yet. "Worst" is the worst value over the row's corners and conditions.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typical: checkerboard and inverse written and read back | 0 bits | 0 bits | tt | met |
+| function_corners | 0 bits | 0 bits | all five corners | met |
+| retention_errors: checkerboard and inverse held, woken and read back | 0 bits | 0 bits | all corners, 1.08 and 1.32 V | met |
+| retention_settled_hold: held within 20 mV of the level before wake | at least 1 us | 54.99 us | ss 1.32 V | met |
+| drv_guard: trimmed level less the worst DRV of a 16-cell column | at least 100 mV | 212.1 mV | ff 100 C, sample 27 of 32 | met |
+| wake_time: SLEEP release to READY | at most 30 ns | 20.00 ns | ss | met |
+| wake_first_read: errors in the first read after READY | 0 bits | 0 bits | all corners | met |
+| read_access: clock rise to DOUT | at most 6 ns | 2.39 ns | ss 0 C (schematic array) | met on the schematic; the row names the extracted array, not drawn yet |
+| sleep_ratio: sleep current over the array's leakage at 1.2 V | at most 0.5 | 0.289 | ff 1.32 V 100 C | met |
+| active_power: alternating reads and writes at 100 MHz | at most 500 uW | 250.9 uW | tt | met |
+| regulator_phase_margin | at least 45 deg | 61.1 deg | ff 100 C | met |
+| retention_trim_lower (stretch): retention one trim step below the chosen code | 0 bits | 128 bits | ss 1.08 V | missed (stretch, gates nothing) |
+| model_standby, break_even (stretch), sequencer_bench, sequencer_reset, sequencer_routing, sequencer_setup, sequencer_hold, latchup_tie_distance, wide_metal_spacing | | not measured | | pending: their benches are not built yet |
+
+Figures printed beside the rows in the same run, for the findings of the design review: rail at the
+end of DISCHARGE 0.479 V at its lowest (ff 1.08 V) against a level of 0.4375 V; lowest rail in the
+hold 0.428 V (ff 1.08 V); level error at wake -8.4 mV at worst (ff 1.08 V); overshoot after the
+rail's minimum at most 0.65 mV; in sleep at ff 100 C, 0.347 uA on VDDR with 0.011 uA of bias against
+1.20 uA awake, and 2.42 uA of periphery leakage on VDD, which the row leaves out. The stability
+bench prints the pass current and the tail drain voltage at every corner and temperature.
 
 ## Setting up and testing
 
@@ -89,7 +111,25 @@ waveforms by `benches/measure.py`, which is tested in `tests/`. Every input reac
 through a kit poly resistor of about 200 Ohm with 150 ps edges, DOUT carries 10 fF, and the clock
 stops low through the long sleep holds.
 
-BENCH_TABLE
+Each bench's CPU time is one run at tt on one thread, as signoff runs it: with the eight runs of a
+whole `.ci/run` side by side on eight cores for function, retention, retention_low, wake,
+active_power and stability, and with `signoff sim ... --corner tt` beside that run for the benches
+whose rows have no tt corner (read_access, sleep_current, drv).
+
+| Bench | Rows | Runs in CI | CPU time of one tt run |
+|---|---|---|---|
+| `function` | function_typical, function_corners | 5 | 28.9 min |
+| `retention` (two patterns a run) | retention_errors, retention_settled_hold | 10 | 25.9 min at 1.08 V, 27.8 min at 1.32 V |
+| `retention_low` (one pattern a run) | retention_trim_lower (stretch) | 10 | 9.2 min at 1.08 V, 9.5 min at 1.32 V |
+| `wake` | wake_time, wake_first_read | 5 | 11.2 min |
+| `read_access` | read_access | 2 | 4.5 min (0 C), 4.3 min (100 C) |
+| `sleep_current` | sleep_ratio | 1 | 12.1 min |
+| `active_power` | active_power | 1 | 7.9 min |
+| `stability` | regulator_phase_margin | 10 | 15 s (0 C), 10 s (100 C) |
+| `drv` (block bench of 16 cells, one mismatch sample) | drv_guard | 128 | 12 s a sample, both n-well supplies |
+
+The whole `.ci/run` took 83 minutes (4965 s; the signoff run 4951 s) on eight cores, over the
+hour that it is meant to fit in; the pending list records it.
 
 The block benches in `benches/blocks/` (column, rowdec, seq, rail) were used to design each block
 and are registered in the configuration without rows, so CI does not run them. Their measures are

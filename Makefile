@@ -3,7 +3,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-BENCHES = function retention wake read_access sleep_current active_power
+BENCHES = function retention retention_low wake read_access sleep_current active_power
 
 .PHONY: all seq array stimuli test signoff pending clean
 

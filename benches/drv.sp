@@ -1,5 +1,12 @@
 drv: data retention voltage of 16 cells on a slowly falling rail
 .param vdd=1.2
+.param process_id=0
+.include design/trim.spice
+
+* nominal regulator level of this corner's trim code, for the guard
+.param level = {0.45 + 0.025*(trim_code - 1.5)}
+.csparam level={level}
+.csparam trim_code={trim_code}
 
 * rail start, above every trim level, and the stored state of every cell
 .param top=0.5 state=1
@@ -58,6 +65,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
+echo "level_v = $&level" > drv.params
+echo "trim_code = $&trim_code" >> drv.params
 save v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
 
 * each cell holds 1, then 0, at each n-well supply, in one sample

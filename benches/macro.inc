@@ -7,6 +7,12 @@
 .param level_v={0.45 + 0.025*(trim_used - 1.5)}
 .csparam level_v={level_v}
 .csparam trim_used={trim_used}
+.csparam pattern_run={pattern}
+
+* KLU finds the operating point of the whole macro in seconds, where the default solver takes
+* minutes. Trapezoidal steps, even damped with xmu=0.3, let fF storage nodes ring until whole rows
+* of cells flipped as the step grew in a hold, and collapsed the step in a clocked run; gear does not.
+.option klu vntol=1e-5 method=gear
 
 Xdut CLK CE WE A0 A1 A2 A3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15

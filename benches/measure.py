@@ -50,7 +50,13 @@ def load(path):
         raise MeasureError(f"{path}: fewer than two time points")
     if any(later < earlier for earlier, later in zip(columns[0], columns[0][1:])):
         raise MeasureError(f"{path}: time runs backwards")
-    return Waves({name.lower(): column for name, column in zip(names, columns)}, path)
+    return Waves({vector_key(name): column for name, column in zip(names, columns)}, path)
+
+
+def vector_key(name):
+    """wrdata names a node v(x) when asked by name and x when it writes all vectors."""
+    key = name.lower()
+    return key[2:-1] if key.startswith("v(") and key.endswith(")") else key
 
 
 class Waves:
@@ -59,7 +65,7 @@ class Waves:
         self.time = columns.get("time") or columns["frequency"]
 
     def __getitem__(self, name):
-        key = name.lower()
+        key = vector_key(name)
         if key not in self.columns:
             raise MeasureError(f"{self.path}: no vector {name}")
         return self.columns[key]
@@ -125,14 +131,44 @@ def word_errors(waves, when, expected, vdd):
     return errors
 
 
-def readback(schedule, waves, vdd, invert=False):
-    """Wrong DOUT bits over every cycle after the first read, and the count of reads checked."""
+def readback(schedule, waves, vdd, held=0):
+    """Wrong DOUT bits over every cycle after the first read, and the count of reads checked.
+
+    held is the deck's pattern, which inverts every data bit of the schedule."""
     samples = schedule.expected()
     if not any(read for _, _, read in samples):
         raise MeasureError(f"{schedule.name}: the schedule reads nothing")
-    mask = pattern.WORD_MASK * invert
+    mask = pattern.WORD_MASK * held
     errors = sum(word_errors(waves, when, word ^ mask, vdd) for when, word, _ in samples)
     return errors, sum(read for _, _, read in samples)
+
+
+def stored_bit(schedule, row, column, held):
+    return ((schedule.preload[row] >> column) & 1) ^ held
+
+
+def cell_margin(waves, schedule, held, cells, start, end):
+    """Smallest signed margin (Q - QB) over the window, positive where a cell holds its preload."""
+    worst = math.inf
+    for row, column in cells:
+        sign = 1 if stored_bit(schedule, row, column, held) else -1
+        q = waves.window(pattern.cell_node(row, column, "q"), start, end)[1]
+        qb = waves.window(pattern.cell_node(row, column, "qb"), start, end)[1]
+        worst = min(worst, min(sign * (high - low) for high, low in zip(q, qb)))
+    return worst
+
+
+def lost_cells(waves, schedule, held, when, vdd):
+    """Cells that do not hold their preload at one instant, with the rail restored."""
+    lost = 0
+    for row in range(pattern.ROWS):
+        for column in range(BITS):
+            sign = 1 if stored_bit(schedule, row, column, held) else -1
+            margin = sign * (waves.at(pattern.cell_node(row, column, "q"), when)
+                             - waves.at(pattern.cell_node(row, column, "qb"), when))
+            if not margin > vdd / 2:
+                lost += 1
+    return lost
 
 
 def level_of(code):
@@ -172,10 +208,50 @@ def read_params(folder, name):
     return values
 
 
+def read_param(folder, name, key):
+    values = read_params(folder, name)
+    if key not in values:
+        raise MeasureError(f"{Path(folder) / name}.params: no {key}")
+    return values[key]
+
+
+def held_pattern(folder, name):
+    """The pattern that the deck ran, 0 for the checkerboard and 1 for its inverse."""
+    held = read_params(folder, name).get("pattern")
+    if held not in (0, 1):
+        raise MeasureError(f"{folder}: {name}.params names no pattern 0 or 1")
+    return int(held)
+
+
+ANALYSIS_TIME = "Total analysis time (seconds) ="
+
+
+def cpu_seconds(folder):
+    """CPU time of the deck's analyses, which each deck prints with 'rusage time' after every run."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no simulator log")
+    total, found = 0.0, 0
+    for line in path.read_text(errors="replace").split("\n"):
+        if line.startswith(ANALYSIS_TIME):
+            try:
+                seconds = float(line[len(ANALYSIS_TIME):])
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable line {line!r}") from None
+            if not seconds >= 0 or math.isinf(seconds):
+                raise MeasureError(f"{path}: analysis time {seconds} is not a time")
+            total += seconds
+            found += 1
+    if not found:
+        raise MeasureError(f"{path}: no analysis time")
+    return total
+
+
 def function_figures(folder, vdd):
+    held = held_pattern(folder, "function")
     waves = load(Path(folder) / "function.dat")
-    errors, reads = readback(pattern.function(), waves, vdd)
-    return {"errors": errors, "reads_checked": reads}
+    errors, reads = readback(pattern.function(), waves, vdd, held)
+    return {"errors": errors, "reads_checked": reads, "cpu_s": cpu_seconds(folder)}
 
 
 def falling_edge(waves, name, vdd, start, end):
@@ -185,69 +261,90 @@ def falling_edge(waves, name, vdd, start, end):
     return found[0]
 
 
-def retention_figures(folder, vdd, name="retention", runs=None):
-    """Figures of the held patterns; runs lists (file, inverted) and defaults to both patterns."""
-    schedule = pattern.retention()
-    level = read_params(folder, name)["level_v"]
-    cycles = schedule.timed()
-    wake_edge = next(cycle.edge for cycle in cycles if cycle.gap)
-    passes = []
-    for file, invert in runs or [(f"{name}_{invert}.dat", invert) for invert in (0, 1)]:
-        waves = load(Path(folder) / file)
-        errors, _ = readback(schedule, waves, vdd, invert=bool(invert))
-        discharged = falling_edge(waves, "dis", vdd, cycles[0].edge, wake_edge)
-        hold = settled_hold(waves, level, discharged, wake_edge)
-        times, rail = waves.window("vcell", discharged, wake_edge)
-        lowest = min(range(len(rail)), key=rail.__getitem__)
-        passes.append({
-            "errors": errors,
-            "settled_hold_us": hold * 1e6,
-            "rail_after_discharge_v": waves.at("vcell", discharged),
-            "rail_min_v": waves.extreme("vcell", discharged, wake_edge, min),
-            "level_error_mv": (waves.at("vcell", wake_edge) - level) * 1e3,
-            # a rail restored from below would rise again after its minimum
-            "overshoot_mv": (max(rail[lowest:]) - rail[lowest]) * 1e3,
-        })
-    worst = {
-        "errors": sum(one["errors"] for one in passes),
-        "settled_hold_us": min(one["settled_hold_us"] for one in passes),
-        "rail_after_discharge_v": min(one["rail_after_discharge_v"] for one in passes),
-        "rail_min_v": min(one["rail_min_v"] for one in passes),
-        "level_error_mv": max((one["level_error_mv"] for one in passes), key=abs),
-        "overshoot_mv": max(one["overshoot_mv"] for one in passes),
+def rail_figures(waves, level, vdd, start, wake_edge):
+    """Discharge landing, settling and level of VCELL between the first sleep edge and wake."""
+    discharged = falling_edge(waves, "dis", vdd, start, wake_edge)
+    times, rail = waves.window("vcell", discharged, wake_edge)
+    lowest = min(range(len(rail)), key=rail.__getitem__)
+    return {
+        "settled_hold_us": settled_hold(waves, level, discharged, wake_edge) * 1e6,
+        "rail_after_discharge_v": waves.at("vcell", discharged),
+        "rail_min_v": rail[lowest],
+        "level_error_mv": (waves.at("vcell", wake_edge) - level) * 1e3,
+        # a rail restored from below would rise again after its minimum
+        "overshoot_mv": (max(rail[lowest:]) - rail[lowest]) * 1e3,
         "level_v": level,
     }
-    return worst
+
+
+def retention_figures(folder, vdd):
+    schedule = pattern.retention()
+    held = held_pattern(folder, "retention")
+    level = read_param(folder, "retention", "level_v")
+    waves = load(Path(folder) / "retention.dat")
+    cycles = schedule.timed()
+    wake_edge = next(cycle.edge for cycle in cycles if cycle.gap)
+    errors, _ = readback(schedule, waves, vdd, held)
+    figures = {"errors": errors}
+    figures |= rail_figures(waves, level, vdd, cycles[0].edge, wake_edge)
+    figures["margin_mv"] = cell_margin(waves, schedule, held, pattern.PROBES, cycles[0].edge, schedule.stop) * 1e3
+    figures["cpu_s"] = cpu_seconds(folder)
+    return figures
 
 
 def retention_low_figures(folder, vdd):
-    """One pattern a run, which the deck names in its parameter file."""
-    held = read_params(folder, "retention_low").get("pattern")
-    if held not in (0, 1):
-        raise MeasureError(f"{folder}: retention_low.params names no pattern 0 or 1")
-    return retention_figures(folder, vdd, "retention_low", [("retention_low.dat", int(held))])
+    """Wrong cells at the state check plus wrong DOUT bits of the two reads.
+
+    Every cell is saved on a coarse grid only, so the margin here is taken on that grid."""
+    schedule = pattern.retention_low()
+    held = held_pattern(folder, "retention_low")
+    level = read_param(folder, "retention_low", "level_v")
+    waves = load(Path(folder) / "retention_low.dat")
+    cells = load(Path(folder) / "retention_low_cells.dat")
+    cycles = schedule.timed()
+    wake_edge = next(cycle.edge for cycle in cycles if cycle.gap)
+    check = pattern.state_check_time(schedule)
+    if not any(abs(time - check) < 1e-9 for time in cells.time):
+        raise MeasureError(f"{cells.path}: no point at the state check, {check:.4g} s")
+    lost = lost_cells(cells, schedule, held, check, vdd)
+    read_errors, _ = readback(schedule, waves, vdd, held)
+    everywhere = [(row, column) for row in range(pattern.ROWS) for column in range(BITS)]
+    figures = {"errors": lost + read_errors, "lost_cells": lost, "read_errors": read_errors}
+    figures |= rail_figures(waves, level, vdd, cycles[0].edge, wake_edge)
+    figures["margin_mv"] = cell_margin(cells, schedule, held, everywhere, cells.time[0], check) * 1e3
+    figures["cpu_s"] = cpu_seconds(folder)
+    return figures
+
+
+def releases(schedule):
+    """Times at which SLEEP starts to fall, from the schedule."""
+    cycles, found = schedule.timed(), []
+    for last, cycle in zip(cycles, cycles[1:]):
+        if last.sleep and not cycle.sleep:
+            found.append(cycle.edge - pattern.SETUP if "sleep" in cycle.at_setup else last.edge + pattern.HOLD)
+    return found
 
 
 def wake_figures(folder, vdd):
     schedule = pattern.wake()
     waves = load(Path(folder) / "wake.dat")
     cycles = schedule.timed()
-    releases = [cycles[index - 1].edge for index, cycle in enumerate(cycles) if "sleep" in cycle.at_hold]
     times = []
-    for release in releases:
-        fall = falling_edge(waves, "v(sleep)", vdd, release, release + pattern.PERIOD)
+    for release in releases(schedule):
+        fall = falling_edge(waves, "v(sleep)", vdd, release - pattern.RAMP, release + pattern.PERIOD)
         rises = [when for when, sense in waves.crossings("v(ready)", vdd / 2, fall) if sense > 0]
         if not rises:
             raise MeasureError(f"{waves.path}: READY never rises after the release at {fall:.4g} s")
         times.append(rises[0] - fall)
     first_reads = [index for index, cycle in enumerate(cycles) if cycle.reads and index and not cycles[index - 1].executes]
-    if len(first_reads) != len(releases):
-        raise MeasureError(f"wake: {len(first_reads)} first reads for {len(releases)} releases")
-    memory = dict(schedule.preload)
+    if len(first_reads) != len(times):
+        raise MeasureError(f"wake: {len(first_reads)} first reads for {len(times)} releases")
     first_errors = sum(word_errors(waves, cycles[index].edge + pattern.PERIOD - pattern.SAMPLE_BEFORE_EDGE,
-                                   memory[cycles[index].addr], vdd) for index in first_reads)
+                                   schedule.preload[cycles[index].addr], vdd) for index in first_reads)
     errors, _ = readback(schedule, waves, vdd)
-    return {"wake_ns": max(times) * 1e9, "first_read_errors": first_errors, "dout_errors": errors, "releases": len(times)}
+    return {"wake_ns": max(times) * 1e9, "first_read_errors": first_errors, "dout_errors": errors, "releases": len(times),
+            "margin_mv": cell_margin(waves, schedule, 0, pattern.PROBES, cycles[0].edge, schedule.stop) * 1e3,
+            "cpu_s": cpu_seconds(folder)}
 
 
 def read_access_figures(folder, vdd):
@@ -267,7 +364,8 @@ def read_access_figures(folder, vdd):
             else:
                 missing += 1
     errors, _ = readback(schedule, waves, vdd)
-    return {"access_ns": max(delays) * 1e9 if delays and not missing else math.nan, "read_errors": errors, "late_bits": missing}
+    return {"access_ns": max(delays) * 1e9 if delays and not missing else math.nan, "read_errors": errors, "late_bits": missing,
+            "cpu_s": cpu_seconds(folder)}
 
 
 SLEEP_WINDOW = 10e-6
@@ -293,6 +391,9 @@ def sleep_current_figures(folder, vdd):
         "vdd_sleep_leak_ua": corner.average("ivdd", *asleep) * 1e6,
         "sleep_rail_v": corner.at("vcell", asleep[1]),
         "sleep_rail_drift_mv": (corner.at("vcell", asleep[1]) - corner.at("vcell", asleep[0])) * 1e3,
+        "margin_mv": min(cell_margin(waves, schedule, 0, pattern.PROBES, cycles[0].edge, schedule.stop)
+                         for waves in (reference, corner)) * 1e3,
+        "cpu_s": cpu_seconds(folder),
     }
 
 
@@ -304,13 +405,13 @@ def active_power_figures(folder, vdd):
     end = start + len(accesses) * pattern.PERIOD
     power = vdd * (waves.average("ivdd", start, end) + waves.average("ivddr", start, end))
     errors, _ = readback(schedule, waves, vdd)
-    return {"power_uw": power * 1e6, "read_errors": errors}
+    return {"power_uw": power * 1e6, "read_errors": errors, "cpu_s": cpu_seconds(folder)}
 
 
 def stability_figures(folder, vdd):
     """Phase margin of the loop gain that the deck writes as loop_re and loop_im over frequency."""
     waves = load(Path(folder) / "stability_ac.dat")
-    operating = read_params(folder, "stability")
+    operating = {key: read_param(folder, "stability", key) for key in ("dc_level_v", "level_v", "pass_current_na", "tail_drain_v")}
     frequency = waves.time
     magnitude = [math.hypot(re, im) for re, im in zip(waves["loop_re"], waves["loop_im"])]
     phase, previous = [], 0.0

@@ -10,6 +10,7 @@ RAMP = 150e-12
 SETUP = 1.0e-9
 HOLD = 0.3e-9
 FIRST_EDGE = 10e-9
+RESET_RELEASE = FIRST_EDGE - PERIOD / 2
 SAMPLE_BEFORE_EDGE = 0.2e-9
 ROWS = 16
 BITS = 16
@@ -19,6 +20,16 @@ WORD_MASK = (1 << BITS) - 1
 DRIVE_RESISTOR = "rppd w=1u l=0.5u"
 
 INPUTS = ["CLK", "RSTN", "SLEEP", "CE", "WE", "A0", "A1", "A2", "A3"] + [f"DIN{bit}" for bit in range(BITS)]
+GROUPS = ("sleep", "ce", "we", "addr", "din")
+
+# Both diagonals: every row and column is probed, and the checkerboard stores 0 on one diagonal
+# and 1 on the other.
+PROBES = [(row, row) for row in range(ROWS)] + [(row, ROWS - 1 - row) for row in range(ROWS)]
+
+# Data bits are written for pattern 0. The deck's pattern parameter inverts every DIN drive and
+# every preload, so one stimulus file serves the checkerboard and its inverse.
+DATA_HIGH = "{vin*(1-pattern)}"
+DATA_LOW = "{vin*pattern}"
 
 
 def checkerboard(row):
@@ -26,19 +37,33 @@ def checkerboard(row):
     return sum(((row + column) % 2) << column for column in range(BITS))
 
 
+def cell_node(row, column, node="q"):
+    return f"xdut.xarray.xr{row}c{column}.{node}"
+
+
+def pin_group(pin):
+    if pin.startswith("DIN"):
+        return "din"
+    if pin[0] == "A" and pin[1:].isdigit():
+        return "addr"
+    return pin.lower()
+
+
 @dataclasses.dataclass
 class Cycle:
-    """The pins sampled at one rising clock edge."""
+    """The pins sampled at one rising clock edge.
 
-    rstn: int = 1
+    Pins change just after the hold time of the edge before, so each cycle has one cluster of
+    events. Groups named in at_setup change exactly one setup time before this edge instead."""
+
     sleep: int = 0
     ce: int = 0
     we: int = 0
     addr: int = 0
     din: int = 0
     executes: bool = True
-    junk_address: bool = True
-    at_hold: tuple = ()
+    at_setup: tuple = ()
+    stray_address: bool = False
     gap: float = 0.0
     edge: float = 0.0
 
@@ -57,6 +82,8 @@ class Schedule:
     cycles: list = dataclasses.field(default_factory=list)
     preload: dict = dataclasses.field(default_factory=dict)
     tail: float = PERIOD
+    probes: bool = False
+    cell_states: bool = False
 
     def add(self, count=1, **pins):
         for _ in range(count):
@@ -92,26 +119,28 @@ class Schedule:
         return getattr(cycle, pin.lower())
 
     def levels(self, pin):
-        """(time of the 50% point, level) for each change of a pin other than CLK."""
-        cycles, changes = self.timed(), []
+        """(time of the 50% point, level) for each change of a pin other than CLK and RSTN."""
+        cycles, group = self.timed(), pin_group(pin)
         value = self.pin_value(cycles[0], pin)
-        changes.append((0.0, value))
-        for index, cycle in enumerate(cycles):
+        changes = [(0.0, value)]
+        for last, cycle in zip(cycles, cycles[1:]):
+            for name in cycle.at_setup:
+                if name not in GROUPS:
+                    raise ValueError(f"{self.name}: no pin group {name}")
+            if last.stray_address and group == "addr":
+                # After the hold time the address moves to the previous row with CE and WE still
+                # asserted, so a word line that opens or stays open late disturbs a written row.
+                if "addr" not in cycle.at_setup:
+                    raise ValueError(f"{self.name}: a stray address must be followed by an address at setup")
+                stray = self.pin_value(dataclasses.replace(last, addr=(last.addr - 1) % ROWS), pin)
+                if stray != value:
+                    changes.append((last.edge + HOLD, stray))
+                    value = stray
             wanted = self.pin_value(cycle, pin)
-            if index and pin.lower() in cycle.at_hold:
-                when = cycles[index - 1].edge + HOLD
-            else:
-                when = cycle.edge - SETUP
             if wanted != value:
+                when = cycle.edge - SETUP if group in cycle.at_setup else last.edge + HOLD
                 changes.append((when, wanted))
                 value = wanted
-            if pin[0] == "A" and pin[1:].isdigit() and cycle.junk_address and index + 1 < len(cycles):
-                # After the hold time the address moves to the previous row, so a word line that
-                # opens or stays open late would disturb a row that is already written.
-                junk = self.pin_value(dataclasses.replace(cycle, addr=(cycle.addr - 1) % ROWS), pin)
-                if junk != value:
-                    changes.append((cycle.edge + HOLD, junk))
-                    value = junk
         for (first, _), (second, _) in zip(changes, changes[1:]):
             if second - first < RAMP:
                 raise ValueError(f"{self.name}: pin {pin} changes twice within one ramp at {second:.4g} s")
@@ -124,7 +153,9 @@ class Schedule:
         return changes
 
     def expected(self):
-        """(sample time, expected word) after each cycle once a read has happened. DOUT holds the last read."""
+        """(sample time, expected word, read) after each cycle once a read has happened, for pattern 0.
+
+        DOUT holds the last read."""
         memory = dict(self.preload)
         last, samples = None, []
         for cycle in self.timed():
@@ -138,16 +169,24 @@ class Schedule:
                 samples.append((cycle.edge + PERIOD - SAMPLE_BEFORE_EDGE, last, cycle.reads))
         return samples
 
+    def stored(self):
+        """Word of every row at the end of the schedule, for pattern 0."""
+        memory = dict(self.preload)
+        for cycle in self.timed():
+            if cycle.writes:
+                memory[cycle.addr] = cycle.din & WORD_MASK
+        return memory
 
-def pwl(changes, high="vin"):
+
+def pwl(changes, high="{vin}", low="0"):
     points = []
     for time, level in changes:
-        volts = f"{{{high}}}" if level else "0"
+        volts = high if level else low
         if time <= 0:
             points.append(f"0 {volts}")
             continue
         start, end = time - RAMP / 2, time + RAMP / 2
-        before = "0" if level else f"{{{high}}}"
+        before = low if level else high
         points.append(f"{start:.10g} {before} {end:.10g} {volts}")
     return " ".join(points)
 
@@ -156,22 +195,47 @@ def netlist(schedule):
     lines = [f"* Generated by benches/pattern.py {schedule.name}; edit the schedule there, not this file.",
              f".param tstop={schedule.stop:.10g}"]
     for pin in INPUTS:
-        changes = schedule.clock_levels() if pin == "CLK" else schedule.levels(pin)
-        lines.append(f"V{pin}_SRC {pin.lower()}_src 0 PWL({pwl(changes)})")
+        high, low = "{vin}", "0"
+        if pin == "CLK":
+            changes = schedule.clock_levels()
+        elif pin == "RSTN":
+            changes = [(0.0, 0), (RESET_RELEASE, 1)]
+        else:
+            changes = schedule.levels(pin)
+        if pin.startswith("DIN"):
+            high, low = DATA_HIGH, DATA_LOW
+        lines.append(f"V{pin}_SRC {pin.lower()}_src 0 PWL({pwl(changes, high, low)})")
         lines.append(f"XR{pin} {pin.lower()}_src {pin} 0 {DRIVE_RESISTOR}")
+
+    # Q alone is preloaded. The operating point then sets QB, and takes a third less time than
+    # with both nodes held.
     for row, word in sorted(schedule.preload.items()):
         for column in range(BITS):
-            bit = (word >> column) & 1
-            # pattern=1 loads the inverse, for a second run after alterparam and reset
-            high = f"{{(pattern == {1 - bit}) ? vin : 0}}"
-            low = f"{{(pattern == {bit}) ? vin : 0}}"
-            lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={high} v(xdut.xarray.xr{row}c{column}.qb)={low}")
+            volts = DATA_HIGH if (word >> column) & 1 else DATA_LOW
+            lines.append(f".ic v({cell_node(row, column)})={volts}")
+
+    if schedule.probes:
+        nodes = [f"v({cell_node(row, column, node)})" for row, column in PROBES for node in ("q", "qb")]
+        lines += wrap(".save", nodes)
+    if schedule.cell_states:
+        nodes = [f"v({cell_node(row, column, node)})" for row in range(ROWS) for column in range(BITS) for node in ("q", "qb")]
+        lines += wrap(".save", nodes)
     return "\n".join(lines) + "\n"
 
 
-def reset(schedule):
-    """RSTN is low for the first edge and released a setup time before the second, which enters ACTIVE."""
-    schedule.idle(rstn=0)
+def wrap(card, words, width=100):
+    lines, line = [], card
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line = f"{line} {word}"
+    return lines + [line]
+
+
+def start(schedule):
+    """RSTN is low through the operating point and rises half a period before the first edge,
+    which enters ACTIVE. Accesses are taken from the next edge on."""
     schedule.idle()
 
 
@@ -182,31 +246,63 @@ RETAIN_HOLD = 150e-6
 
 
 def function():
-    schedule = Schedule("function")
-    reset(schedule)
-    for inverse in (0, 1):
-        words = [checkerboard(row) ^ (WORD_MASK * inverse) for row in range(ROWS)]
-        for row in range(ROWS):
-            schedule.write(row, words[row])
-        # CE falls a setup time before this edge while the address has already moved after the
-        # hold time, so a word line that follows the decode after CLK falls would hit row 14
-        schedule.idle()
-        for row in range(ROWS):
-            schedule.read(row)
+    """Every cell preloaded with the opposite of the checkerboard, so that each write flips it.
+
+    The last write moves the address to the previous row after the hold time, DOUT must hold row
+    1 through the write of row 0, and every row is read back."""
+    schedule = Schedule("function", preload={row: checkerboard(row) ^ WORD_MASK for row in range(ROWS)})
+    start(schedule)
+    for row in range(1, ROWS):
+        schedule.write(row, checkerboard(row), stray_address=row == ROWS - 1)
+    schedule.idle(at_setup=GROUPS)
+    schedule.read(1)
+    schedule.write(0, checkerboard(0))
+    schedule.read(0)
+    for row in range(2, ROWS):
+        schedule.read(row)
     return schedule
+
+
+def sleep_and_hold(schedule):
+    """Sleep entry, then the clock stops in RETAIN. SLEEP falls a setup time before the edge that
+    enters WAKE, and the next edge enters ACTIVE."""
+    schedule.idle(ENTRY["retain"] + 1, sleep=1)
+    schedule.idle(gap=RETAIN_HOLD, at_setup=("sleep",))
+    schedule.idle()
 
 
 def retention():
     """Checkerboard preloaded, sleep, a long hold with the clock stopped, wake and read every row."""
-    schedule = Schedule("retention", preload={row: checkerboard(row) for row in range(ROWS)})
-    reset(schedule)
-    schedule.idle(ENTRY["retain"] + 2, sleep=1)
-    # SLEEP falls while the clock is stopped, a setup time before the edge that enters WAKE
-    schedule.idle(gap=RETAIN_HOLD)
-    schedule.idle()
+    schedule = Schedule("retention", preload={row: checkerboard(row) for row in range(ROWS)}, probes=True)
+    start(schedule)
+    sleep_and_hold(schedule)
     for row in range(ROWS):
         schedule.read(row)
     return schedule
+
+
+STATE_GRID = 1e-6
+
+
+def retention_low():
+    """As retention, but only the first and last rows are read back. Every cell's state is saved
+    and taken at the first whole microsecond after the last read, on the deck's linearized grid."""
+    schedule = Schedule("retention_low", preload={row: checkerboard(row) for row in range(ROWS)},
+                        probes=True, cell_states=True)
+    start(schedule)
+    sleep_and_hold(schedule)
+    schedule.read(0)
+    schedule.read(ROWS - 1)
+    check = state_check_time(schedule)
+    schedule.tail = check + STATE_GRID / 2 - schedule.timed()[-1].edge
+    return schedule
+
+
+def state_check_time(schedule):
+    """First point of the STATE_GRID grid a whole period after the last edge."""
+    ready = schedule.timed()[-1].edge + PERIOD
+    steps = int(ready / STATE_GRID) + 1
+    return steps * STATE_GRID
 
 
 def wake():
@@ -214,15 +310,15 @@ def wake():
 
     The edge that enters ACTIVE carries a write, which must be ignored because READY is still low,
     and the first access after READY reads that row back."""
-    schedule = Schedule("wake", preload={row: checkerboard(row) for row in range(ROWS)})
-    reset(schedule)
+    schedule = Schedule("wake", preload={row: checkerboard(row) for row in range(ROWS)}, probes=True)
+    start(schedule)
     schedule.read(0)
     for episode, state in enumerate(ENTRY):
         row = 3 * episode + 1
         schedule.idle(ENTRY[state] + 1, sleep=1)
         if state == "retain":
             schedule.idle(sleep=1, gap=RETAIN_HOLD)
-        schedule.idle(at_hold=("sleep",))
+        schedule.idle()
         schedule.write(row, checkerboard(row) ^ WORD_MASK, executes=False)
         schedule.read(row)
         schedule.idle()
@@ -230,12 +326,14 @@ def wake():
 
 
 def read_access():
-    """Row 15 holds ones over a column of zeros, row 14 zeros, read in turn so every DOUT toggles."""
+    """Row 15 holds ones over a column of zeros, row 14 zeros, read in turn so every DOUT toggles.
+
+    Each address arrives exactly one setup time before its edge."""
     preload = {row: 0 for row in range(ROWS)} | {ROWS - 1: WORD_MASK}
     schedule = Schedule("read_access", preload=preload)
-    reset(schedule)
+    start(schedule)
     for row in (14, 15, 14, 15, 14):
-        schedule.read(row)
+        schedule.read(row, at_setup=GROUPS)
     return schedule
 
 
@@ -245,11 +343,10 @@ SLEEP_SETTLE = 40e-6
 
 def sleep_current():
     """Idle awake with the clock stopped, then sleep and a settle with the clock stopped."""
-    schedule = Schedule("sleep_current", preload={row: checkerboard(row) for row in range(ROWS)})
-    reset(schedule)
-    schedule.idle()
-    schedule.idle(sleep=1, gap=AWAKE_IDLE)
-    schedule.idle(ENTRY["retain"] + 1, sleep=1)
+    schedule = Schedule("sleep_current", preload={row: checkerboard(row) for row in range(ROWS)}, probes=True)
+    start(schedule)
+    schedule.idle(sleep=1, gap=AWAKE_IDLE, at_setup=("sleep",))
+    schedule.idle(ENTRY["retain"], sleep=1)
     schedule.tail = SLEEP_SETTLE
     return schedule
 
@@ -260,7 +357,7 @@ ACTIVE_CYCLES = 20
 def active_power():
     """Alternating writes and reads of the inverse checkerboard."""
     schedule = Schedule("active_power", preload={row: checkerboard(row) for row in range(ROWS)})
-    reset(schedule)
+    start(schedule)
     for cycle in range(ACTIVE_CYCLES):
         row = cycle % ROWS
         if cycle % 2:
@@ -270,8 +367,8 @@ def active_power():
     return schedule
 
 
-SCHEDULES = {"function": function, "retention": retention, "wake": wake, "read_access": read_access,
-             "sleep_current": sleep_current, "active_power": active_power}
+SCHEDULES = {"function": function, "retention": retention, "retention_low": retention_low, "wake": wake,
+             "read_access": read_access, "sleep_current": sleep_current, "active_power": active_power}
 
 
 def main(argv=None):

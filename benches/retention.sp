@@ -1,4 +1,4 @@
-rsram retention: checkerboard and its inverse held on the regulated rail, woken and read back
+rsram retention: one pattern held on the regulated rail, woken and read back
 .param vdd=1.2
 .param pattern=0
 .include macro.inc
@@ -7,28 +7,22 @@ rsram retention: checkerboard and its inverse held on the regulated rail, woken 
 VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 
-* KLU finds the operating point of the whole macro in seconds, where the default solver takes
-* minutes. Trapezoidal steps, even damped with xmu=0.3, let fF storage nodes ring until whole rows
-* of cells flipped as the step grew in a hold, and collapsed the step in a clocked run; gear does not.
-.option klu vntol=1e-5 method=gear
-.tran 1u {tstop} 0 1u
+* A storage node holds under 1 fC, below the charge that the step control counts, so a long step
+* in the hold can land every cell in its other state unseen. TMAX 100 ns keeps the step short.
+.tran 1u {tstop} 0 100n
 
 .control
 set wr_singlescale
 set wr_vecnames
 echo "level_v = $&level_v" > retention.params
+echo "pattern = $&pattern_run" >> retention.params
 save v(clk) v(ready) v(sleep) v(xdut.vcell) v(xdut.dis) v(xdut.hdr_off) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
 run
+rusage time
 let vcell = v(xdut.vcell)
 let dis = v(xdut.dis)
 let hdr_off = v(xdut.hdr_off)
-wrdata retention_0.dat v(clk) v(ready) v(sleep) vcell dis hdr_off v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
-alterparam pattern=1
-reset
-run
-let vcell = v(xdut.vcell)
-let dis = v(xdut.dis)
-let hdr_off = v(xdut.hdr_off)
-wrdata retention_1.dat v(clk) v(ready) v(sleep) vcell dis hdr_off v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
+* everything saved, the probed cells of the stimulus file too
+wrdata retention.dat all
 .endc
 .end

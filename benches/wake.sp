@@ -7,18 +7,16 @@ rsram wake: sleep released just after the edge that enters each state, then the 
 VDD VDD 0 {vdd}
 VDDR VDDR 0 {vdd}
 
-* KLU finds the operating point of the whole macro in seconds, where the default solver takes
-* minutes. Trapezoidal steps, even damped with xmu=0.3, let fF storage nodes ring until whole rows
-* of cells flipped as the step grew in a hold, and collapsed the step in a clocked run; gear does not.
-.option klu vntol=1e-5 method=gear
-.tran 1u {tstop} 0 1u
+* a storage node holds under 1 fC, so the step is kept short in the hold
+.tran 1u {tstop} 0 100n
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(ready) v(sleep) v(xdut.vcell) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
 run
+rusage time
 let vcell = v(xdut.vcell)
-wrdata wake.dat v(clk) v(ready) v(sleep) vcell v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
+wrdata wake.dat all
 .endc
 .end

@@ -165,7 +165,32 @@ Cells flipped when the step grew in a hold
 Whole CI over its hour
    The first whole CI run took 81 minutes. signoff runs the rows in the order of the limits, so the
    ten runs of the stretch row ``retention_trim_lower``, 11 to 19 CPU minutes each in the run before,
-   start last and take two rounds of eight cores. Its bench now holds one pattern a run, the
-   checkerboard at 1.08 V and its inverse at 1.32 V, so each process corner still holds both
-   patterns once. With gear at default tolerances the next whole run still took 83 minutes (commit
-   c81c1e0), since one tt run of function or retention takes 26 to 29 CPU minutes. This is open.
+   start last and take two rounds of eight cores. With gear at default tolerances the next whole run
+   took 83 minutes (commit c81c1e0), since one tt run of function or retention took 26 to 29 CPU
+   minutes. A clock cycle of the whole macro costs about as much with or without an access, so the
+   budget is counted in cycles. Each pattern is now its own run, no bench carries a cycle that its
+   sequence does not need (reset takes no edge, and the clock stops right after the edge that enters
+   RETAIN), and the stretch row reads two rows and checks every cell's nodes after wake instead of
+   reading all sixteen.
+
+One cluster of events a cycle
+   Inputs that changed a setup time before each edge, while the latches were open, set off the
+   decode in the middle of the low phase, apart from the edges. They now change right after the hold
+   time, when the latches are closed, and the decode follows the falling clock. Only ``read_access``
+   and the cycle after the stray address in ``function`` keep the 1.0 ns setup case.
+
+Operating point with every cell preloaded
+   With ``.ic`` on Q and QB of 256 cells the operating point took 33 s at tt, because ngspice visits
+   every node for each ``.ic`` node at every iteration. ``.ic`` on Q alone preloads every cell just
+   as well in 20 s. The first Newton attempt is still singular, at the noise node of a PSP device
+   (``#NOI``), and falls back to gmin stepping. ``rshunt=1e15`` only moved the singular node.
+
+Cells flipped inside one long step of a hold
+   One trim step low at ss 1.08 V every stored 1 of the checkerboard read back as 0, with the rail
+   at 0.443 V and a static DRV near 0.18 V. Saved nodes showed all 128 cells turning over inside
+   one accepted 209 ns step, while the rail jumped 17 mV. A storage node holds under 1 fC, below the
+   10 fC of charge that the step control counts, so Newton's landing in the other stable state was
+   accepted. Every deck with a hold now caps the step at 100 ns and prints the smallest signed margin
+   of probed cells, which turns negative on a flip. The same case then holds every cell with a margin
+   of 443 mV (``signoff sim ... retention_low --corner ss --at vdd=1.08``, schematic). chgtol 1e-18 C
+   also held the cells, at 3.8 times the CPU.

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by readers who had only the specification and
-the plan, and again later with three more cases. Each finding below was shown with a concrete failing
+the plan, and again later with three more cases. After the whole macro worked at every corner, the
+schematic macro was read and rerun at corners, and the resulting plan changes were reviewed once more
+(R and A rows). R2 to R5 and R8 are not closed in this revision and stand in the pending list. Each finding below was shown with a concrete failing
 case. The table gives the fix that the design carries and the bench or test that covers it. A bench
 named here prints the figure at every corner that its row runs.
 
@@ -52,22 +54,23 @@ named here prints the figure at every corner that its row runs.
      - With 0.5 ns of setup the old row's word line fires for about 0.1 ns at ss 100 C.
      - serious
      - Setup is 1.0 ns, and word lines open on CLKD, which tracks latch plus predecode.
-     - ``function`` and ``read_access`` change ADDR, CE and WE exactly one setup time before the
-       edge; the ``rowdec`` block bench prints the CLKD margin and counts wrong word lines.
+     - ``read_access`` changes ADDR, CE and WE exactly one setup time before every edge, and so
+       does the cycle after the stray address in ``function``; the ``rowdec`` block bench prints the
+       CLKD margin and counts wrong word lines.
    * - DR7
      - An output latch open in every high phase shows the precharged bitline during writes, and a
        discharging read can cross DOUT twice.
      - serious
      - The latch opens only on a latched read. Read access is taken at the last DOUT crossing
        before CLK falls.
-     - ``function`` checks DOUT in every cycle after the first read, writes included;
-       ``read_access`` takes the last crossing.
+     - ``function`` checks DOUT in every cycle after the first read, including the write of row 0
+       between the reads of rows 1 and 0; ``read_access`` takes the last crossing.
    * - DR8
      - CI was costed at 2,100 devices without the stretch run or the model's second run, about 48
        minutes on 8 cores before faults.
      - serious
-     - Retention preloads its pattern and loads the inverse by alterparam and reset. Circuit faults
-       aim at short rows.
+     - Each pattern is its own run, preloaded by ``.ic``. Circuit faults aim at short rows. The CPU
+       budget is set in clock cycles (A1).
      - ``.ci/run`` prints the wall time of each signoff run; the README records each bench's CPU
        time at tt.
    * - DR9
@@ -93,8 +96,8 @@ named here prints the figure at every corner that its row runs.
      - serious
      - Word lines, WEN and REN are gated by CLK AND CLKD, so they close at CLK's fall. The input
        latches open only when CLK and CLKD are both low, and precharge starts with them.
-     - ``function`` moves the address to the previous row right after the hold time in every
-       cycle, with CE and WE still asserted before an idle cycle.
+     - ``function`` moves the address to the previous row right after the hold time of its last
+       write, with CE and WE still asserted before an idle cycle, and reads that row back.
    * - DR13
      - The n-wells sit on VDDR, so the pull-up sees about 0.24 V more body bias at 1.32 V than at
        1.08 V, which raises the DRV of a mismatched cell, while the drv row only varies
@@ -111,6 +114,50 @@ named here prints the figure at every corner that its row runs.
        DIS, so the header cannot turn on before DIS is low.
      - ``wake`` releases SLEEP 0.3 ns after the edge that enters BLOCK, OPEN, DISCHARGE and RETAIN
        and prints the worst ``wake_ns``.
+   * - R1
+     - One trim step low at ss 1.08 V, with the rail settled at 0.443 V, every stored 1 of the
+       checkerboard read back as 0. All 128 cells flipped inside one accepted 209 ns step of the
+       hold, and the rail jumped 17 mV in the same step. A storage node holds under 1 fC, below the
+       10 fC that the step control counts, so the flip was never seen by it.
+     - blocking
+     - Every deck with a hold bounds the step at 100 ns (TMAX). chgtol 1e-18 C also held the cells,
+       but at 3.8 times the CPU, because it tightens every device charge in the clocked parts too.
+     - ``retention``, ``retention_low``, ``wake`` and ``sleep_current`` print ``margin_mv``, the
+       smallest signed cell margin over the run. The failing case reruns as ``retention_low`` at ss
+       1.08 V.
+   * - R6
+     - ``drv.py`` took trim code 1 when ``design/trim.spice`` was missing, and a test kept that.
+     - minor
+     - The drv deck includes the trim table and writes its own level into ``drv.params``.
+       ``drv.py`` fails when that file or its level is missing or unreadable.
+     - ``tests/test_drv.py``
+   * - R7
+     - At tt 27 C the sleep current is about four times the idle array current, since 60 nA of
+       regulator bias outweighs 11 nA of array leakage. The row is specified at ff 100 C.
+     - product
+     - None in this revision. The ratio is published at tt 27 and 100 C beside the row. A bias that
+       tracks leakage would need its own review.
+     - ``sleep_current`` at tt, 27 and 100 C (README).
+   * - A1
+     - About 1,300 clock cycles at 25 CPU-s each do not fit in an hour on eight cores, and the runs
+       were already packed at 93%.
+     - serious
+     - Fewer cycles per run, inputs that change right after the hold time so that a cycle has one
+       cluster of events, ``.ic`` on Q alone, and TMAX 1 ns in the clocked decks.
+     - Every macro bench prints ``cpu_s``; ``.ci/run`` prints each run's CPU time and the README
+       keeps the table.
+   * - A2
+     - The function bench wrote onto an operating point with Q = QB, so no write ever had to flip
+       a held cell, and a weak write would still read back without error.
+     - serious
+     - Each function run preloads the inverse of its pattern, so that every write flips its cell.
+     - ``function`` at every corner and both patterns.
+   * - A5
+     - An unsigned margin reads the same before and after a flip.
+     - minor
+     - The printed margin is (Q - QB) times +1 for a stored 1 and -1 for a stored 0, so it goes
+       negative on a flip.
+     - ``margin_mv`` of the hold benches; ``tests/test_measure.py``.
 
 Not found to fail in the first review: read access, wake from RETAIN, active power and phase margin
 at the sleep load. The first review did not read corner-by-corner DRV values, the OTA's mismatch

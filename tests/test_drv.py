@@ -116,31 +116,47 @@ class WorstOfUnequal(unittest.TestCase):
 
 
 class Level(unittest.TestCase):
-    def test_trim_expression(self):
-        path = str(CASES / "drv_trim.spice")
-        self.assertEqual(drv.trim_code(path, 0), 1)
-        self.assertEqual(drv.trim_code(path, 1), 3)
-        self.assertEqual(drv.trim_code(path, 2), 2)
-        self.assertAlmostEqual(drv.nominal_level(drv.trim_code(path, 1)), 0.4875)
-
-    def test_missing_trim_file_means_code_one(self):
-        self.assertEqual(drv.trim_code(str(CASES / "drv_no_such_trim.spice"), 1), 1)
-        self.assertAlmostEqual(drv.nominal_level(1), 0.4375)
-
-    def test_level_from_trim_file(self):
+    def guard(self, params):
+        # cell 5 holding 1 flips between 0.22 V and 0.20 V, so its DRV is 210 mV
         with tempfile.TemporaryDirectory() as directory:
             write_set(directory, {("108", 1): {5: (0.22, 0.20)}})
-            result = run_script("--dir", directory, "--trim", str(CASES / "drv_trim.spice"),
-                                "--process-id", "1")
+            Path(directory, drv.PARAMS).write_text(params)
+            result = run_script("--dir", directory)
             self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertAlmostEqual(figures(result.stdout)["guard_mv"], 487.5 - 210.0, delta=0.5)
+            return figures(result.stdout)
 
-    def test_garbled_trim_file_fails(self):
+    def test_level_from_params(self):
+        values = self.guard("level_v = 0.4375\ntrim_code = 1\n")
+        self.assertAlmostEqual(values["level_mv"], 437.5, delta=0.5)
+        self.assertAlmostEqual(values["guard_mv"], 227.5, delta=0.5)
+
+    def test_other_level_moves_the_guard(self):
+        values = self.guard("level_v = 0.4625\ntrim_code = 2\n")
+        self.assertAlmostEqual(values["guard_mv"], 252.5, delta=0.5)
+
+
+class BadParams(unittest.TestCase):
+    def check_fails(self, params=None):
         with tempfile.TemporaryDirectory() as directory:
             write_set(directory)
-            result = run_script("--dir", directory, "--trim", str(CASES / "drv_trim_garbled.spice"),
-                                "--process-id", "1")
+            if params is not None:
+                Path(directory, drv.PARAMS).write_text(params)
+            result = run_script("--dir", directory)
             self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("guard_mv", result.stdout)
+            self.assertIn("drv.py:", result.stderr)
+
+    def test_missing_params_fails(self):
+        self.check_fails()
+
+    def test_params_without_level_fails(self):
+        self.check_fails("trim_code = 2\n")
+
+    def test_garbled_params_fails(self):
+        self.check_fails((CASES / "drv_params_garbled.txt").read_text())
+
+    def test_level_out_of_range_fails(self):
+        self.check_fails("level_v = 4.625\ntrim_code = 2\n")
 
 
 class BadInput(unittest.TestCase):

@@ -1,3 +1,4 @@
+import bisect
 import math
 import subprocess
 import sys
@@ -11,6 +12,8 @@ import measure  # noqa: E402
 import pattern  # noqa: E402
 
 VDD = 1.2
+BAND = 0.020
+LEVEL = 0.4375
 
 
 def write_waves(path, columns):
@@ -20,31 +23,72 @@ def write_waves(path, columns):
     Path(path).write_text(text)
 
 
+def write_all(path, columns):
+    """As 'wrdata file all' writes: bare vector names, and the scale once more among the vectors."""
+    bare = {(name[2:-1] if name.startswith("v(") else name): values for name, values in columns.items()}
+    names = list(bare) + ["time"]
+    rows = zip(*(bare[name] for name in names))
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n"
+    Path(path).write_text(text)
+
+
+def write_log(folder, *seconds):
+    lines = ["Note: transient run", "Reference value :  1.00000e-07"]
+    for value in seconds:
+        lines += [f"Total analysis time (seconds) = {value}", "Total elapsed time (seconds) = 99.5"]
+    Path(folder, "run.log").write_text("\n".join(lines) + "\n")
+
+
+def write_params(folder, name, **values):
+    Path(folder, f"{name}.params").write_text("".join(f"{key} = {value}\n" for key, value in values.items()))
+
+
 def grid(stop, step):
     count = int(round(stop / step))
     return [index * step for index in range(count)] + [stop]
 
 
-def ramp(times, changes, low=0.0, high=VDD, width=50e-12):
-    """A logic wave that starts at changes[0][1] and moves at each (time, level) over width."""
+def picoseconds(time):
+    return round(time * 1e12)
+
+
+def timeline(spans, corners=()):
+    """Sorted times on a picosecond grid: (start, stop, step) spans plus single corner points."""
+    points = {picoseconds(time) for time in corners}
+    for start, stop, step in spans:
+        points.update(range(picoseconds(start), picoseconds(stop) + 1, picoseconds(step)))
+        points.add(picoseconds(stop))
+    return [point * 1e-12 for point in sorted(points)]
+
+
+def linear(times, corners):
+    """Piecewise linear through (time, value) corners, flat outside them."""
+    starts = [time for time, _ in corners]
     values = []
     for time in times:
-        level = changes[0][1]
-        value = high if level else low
-        for when, wanted in changes[1:]:
-            target = high if wanted else low
-            if time >= when + width:
-                value = target
-            elif time > when:
-                value = value + (target - value) * (time - when) / width
-        values.append(value)
+        index = bisect.bisect_right(starts, time)
+        if index == 0:
+            values.append(corners[0][1])
+        elif index == len(corners):
+            values.append(corners[-1][1])
+        else:
+            (t0, v0), (t1, v1) = corners[index - 1], corners[index]
+            values.append(v0 + (v1 - v0) * (time - t0) / (t1 - t0))
     return values
 
 
-def dout_columns(schedule, times, delay=2e-9, override=None):
+def ramp(times, changes, low=0.0, high=VDD, width=50e-12):
+    """A logic wave that starts at changes[0][1] and moves over width from each later (time, level)."""
+    corners = [(0.0, high if changes[0][1] else low)]
+    for when, wanted in changes[1:]:
+        corners += [(when, corners[-1][1]), (when + width, high if wanted else low)]
+    return linear(times, corners)
+
+
+def dout_columns(schedule, times, held=0, delay=2e-9, override=None):
     """DOUT waves that take each read word at edge + delay. override(bit, when, value) may change a bit."""
     offset = pattern.SAMPLE_BEFORE_EDGE - pattern.PERIOD + delay
-    reads = [(when + offset, word) for when, word, read in schedule.expected() if read]
+    reads = [(when + offset, word ^ (0xFFFF * held)) for when, word, read in schedule.expected() if read]
     columns = {}
     for bit in range(16):
         changes = [(0.0, 0)] + [(when, (word >> bit) & 1) for when, word in reads]
@@ -53,6 +97,30 @@ def dout_columns(schedule, times, delay=2e-9, override=None):
             values = [override(bit, time, value) for time, value in zip(times, values)]
         columns[f"v(dout{bit})"] = values
     return columns
+
+
+def cell_columns(schedule, times, held, cells, margins=None):
+    """Q and QB of each cell around VDD / 2. margins maps a cell to (time, signed margin) corners,
+    positive while the cell holds its preload, and the others hold a full VDD."""
+    margins = margins or {}
+    columns = {}
+    for row, column in cells:
+        sign = 1 if ((schedule.preload[row] >> column) & 1) ^ held else -1
+        track = linear(times, margins[row, column]) if (row, column) in margins else [VDD] * len(times)
+        columns[f"xdut.xarray.xr{row}c{column}.q"] = [VDD / 2 + sign * margin / 2 for margin in track]
+        columns[f"xdut.xarray.xr{row}c{column}.qb"] = [VDD / 2 - sign * margin / 2 for margin in track]
+    return columns
+
+
+def dip(low, at, width=10e-6):
+    return [(0.0, VDD), (at - width, VDD), (at, low), (at + width, VDD)]
+
+
+def flip(at, low=-0.8):
+    return [(0.0, VDD), (at, VDD), (at + 0.1e-6, low)]
+
+
+EVERY_CELL = [(row, column) for row in range(16) for column in range(16)]
 
 
 class Load(unittest.TestCase):
@@ -86,12 +154,68 @@ class Load(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 waves.at("v(b)", 1e-9)
 
+    def test_bare_and_probed_names_are_one_vector(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "all.dat"
+            write_all(path, {"time": [0, 2e-9], "v(Dout3)": [0, 1.2], "xdut.xarray.xr2c5.qb": [1.2, 0], "ivdd": [1e-6, 3e-6]})
+            waves = measure.load(path)
+            for name in ("v(dout3)", "dout3", "DOUT3"):
+                self.assertAlmostEqual(waves.at(name, 1e-9), 0.6, msg=name)
+            self.assertAlmostEqual(waves.at("v(xdut.xarray.xr2c5.qb)", 0.5e-9), 0.9)
+            self.assertAlmostEqual(waves.at("ivdd", 1e-9), 2e-6)
+
+
+class Params(unittest.TestCase):
+    def test_held_pattern(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for held in (0, 1):
+                write_params(folder, "function", pattern=held)
+                self.assertEqual(measure.held_pattern(folder, "function"), held)
+
+    def test_missing_or_odd_pattern_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.held_pattern(folder, "function")
+            for text in ("level_v = 0.44\n", "pattern = 2\n", "pattern = 0.5\n", "pattern = -1\n", "pattern = $&pattern_run\n",
+                         "pattern\n"):
+                Path(folder, "function.params").write_text(text)
+                with self.assertRaises(measure.MeasureError, msg=text):
+                    measure.held_pattern(folder, "function")
+
+
+class CpuSeconds(unittest.TestCase):
+    def test_known_sum_of_two_runs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_log(folder, 61.25, 8.5)
+            self.assertAlmostEqual(measure.cpu_seconds(folder), 69.75, places=9)
+            write_log(folder, 0.125)
+            self.assertAlmostEqual(measure.cpu_seconds(folder), 0.125, places=9)
+
+    def test_missing_or_garbled_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.cpu_seconds(folder)
+            texts = ["Note: transient run\nTotal elapsed time (seconds) = 99.5\n",
+                     "Total analysis time (seconds) = 12.5\nTotal analysis time (seconds) = 3.1.4\n",
+                     "Total analysis time (seconds) = \n",
+                     "Total analysis time (seconds) = 12.5 s\n",
+                     "Total analysis time (seconds) = nan\n",
+                     "Total analysis time (seconds) = -4.0\n"]
+            for text in texts:
+                Path(folder, "run.log").write_text(text)
+                with self.assertRaises(measure.MeasureError, msg=text):
+                    measure.cpu_seconds(folder)
+
 
 class Function(unittest.TestCase):
+    SAMPLES = 17
+
     def setUp(self):
         self.schedule = pattern.function()
         self.times = grid(self.schedule.stop, 0.1e-9)
         self.folder = tempfile.TemporaryDirectory()
+        write_params(self.folder.name, "function", pattern=0)
+        write_log(self.folder.name, 42.5)
 
     def tearDown(self):
         self.folder.cleanup()
@@ -101,30 +225,51 @@ class Function(unittest.TestCase):
         return measure.function_figures(self.folder.name, VDD)
 
     def test_clean_readback(self):
+        self.assertEqual(len(self.schedule.expected()), self.SAMPLES)
         figures = self.run_with(dout_columns(self.schedule, self.times))
-        self.assertEqual(figures, {"errors": 0, "reads_checked": 32})
+        self.assertEqual(figures, {"errors": 0, "reads_checked": 16, "cpu_s": 42.5})
+
+    def test_inverse_read_as_declared(self):
+        write_params(self.folder.name, "function", pattern=1)
+        self.assertEqual(self.run_with(dout_columns(self.schedule, self.times, held=1))["errors"], 0)
+
+    def test_wrong_pattern_counts_every_sample(self):
+        for declared, held in ((0, 1), (1, 0)):
+            with self.subTest(declared=declared):
+                write_params(self.folder.name, "function", pattern=declared)
+                self.assertEqual(self.run_with(dout_columns(self.schedule, self.times, held=held))["errors"], 16 * self.SAMPLES)
+
+    def test_dout_holds_row_one_through_the_write_of_row_zero(self):
+        cycles = self.schedule.timed()
+        write = cycles[18]
+        self.assertTrue(write.writes and write.addr == 0)
+
+        # DOUT that shows the written word right after the write edge
+        def follow(bit, time, value):
+            inside = write.edge + 2e-9 < time < write.edge + pattern.PERIOD + 2e-9
+            return VDD * ((pattern.checkerboard(0) >> bit) & 1) if inside else value
+
+        self.assertEqual(self.run_with(dout_columns(self.schedule, self.times, override=follow))["errors"], 16)
 
     def test_one_wrong_bit_in_one_read(self):
         read = [cycle for cycle in self.schedule.timed() if cycle.reads][5]
 
-        def flip(bit, time, value):
+        def flip_bit(bit, time, value):
             inside = read.edge + 2.1e-9 < time < read.edge + pattern.PERIOD + 1e-9
             return VDD - value if bit == 3 and inside else value
 
-        self.assertEqual(self.run_with(dout_columns(self.schedule, self.times, override=flip))["errors"], 1)
+        self.assertEqual(self.run_with(dout_columns(self.schedule, self.times, override=flip_bit))["errors"], 1)
 
     def test_swapped_bits(self):
         columns = dout_columns(self.schedule, self.times)
         columns["v(dout0)"], columns["v(dout1)"] = columns["v(dout1)"], columns["v(dout0)"]
-        samples = len(self.schedule.expected())
-        self.assertEqual(self.run_with(columns)["errors"], 2 * samples)
+        self.assertEqual(self.run_with(columns)["errors"], 2 * self.SAMPLES)
 
     def test_half_level_is_wrong(self):
         def middle(bit, time, value):
             return VDD / 2 if bit == 7 else value
 
-        samples = len(self.schedule.expected())
-        self.assertEqual(self.run_with(dout_columns(self.schedule, self.times, override=middle))["errors"], samples)
+        self.assertEqual(self.run_with(dout_columns(self.schedule, self.times, override=middle))["errors"], self.SAMPLES)
 
     def test_missing_vector_fails(self):
         columns = dout_columns(self.schedule, self.times)
@@ -132,152 +277,347 @@ class Function(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             self.run_with(columns)
 
-    def test_command_line_fails_without_waves(self):
-        done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "function", "--folder", self.folder.name, "--vdd", "1.2"],
-                              capture_output=True, text=True)
+    def test_missing_or_garbled_inputs_fail(self):
+        columns = dout_columns(self.schedule, self.times)
+        breakages = {
+            "no parameters": lambda: Path(self.folder.name, "function.params").unlink(),
+            "pattern 2": lambda: write_params(self.folder.name, "function", pattern=2),
+            "no log": lambda: Path(self.folder.name, "run.log").unlink(),
+            "no analysis time": lambda: Path(self.folder.name, "run.log").write_text("Note: transient run\n"),
+            "garbled analysis time": lambda: Path(self.folder.name, "run.log").write_text("Total analysis time (seconds) = 4x2\n"),
+        }
+        for name, damage in breakages.items():
+            with self.subTest(name):
+                write_params(self.folder.name, "function", pattern=0)
+                write_log(self.folder.name, 42.5)
+                damage()
+                with self.assertRaises(measure.MeasureError):
+                    self.run_with(columns)
+
+    def test_command_line(self):
+        command = [sys.executable, str(ROOT / "benches/measure.py"), "function", "--folder", self.folder.name, "--vdd", "1.2"]
+        done = subprocess.run(command, capture_output=True, text=True)
         self.assertEqual(done.returncode, 1)
         self.assertIn("no such waveform file", done.stderr)
+        write_waves(Path(self.folder.name) / "function.dat", {"time": self.times} | dout_columns(self.schedule, self.times))
+        done = subprocess.run(command, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(done.stdout.split("\n"), ["errors = 0", "reads_checked = 16", "cpu_s = 42.5", ""])
 
 
-class Retention(unittest.TestCase):
-    LEVEL = 0.4375
+class HoldBench:
+    """A sleep, a rail held at LEVEL through the stopped clock, and a wake, written as the deck would."""
+
+    name = "retention"
 
     def setUp(self):
-        self.schedule = pattern.retention()
+        self.schedule = pattern.SCHEDULES[self.name]()
         cycles = self.schedule.timed()
-        self.wake_edge = next(cycle.edge for cycle in cycles if cycle.gap)
-        # DIS is high from the edge that enters DISCHARGE for four cycles
-        self.dis_fall = cycles[2 + pattern.ENTRY["retain"]].edge + 0.5e-9
-        fine = grid(self.wake_edge + 30e-9, 0.5e-9)
-        dense = [time for time in fine if time < self.dis_fall + 20e-9 or time > self.wake_edge - 20e-9]
-        self.times = sorted(set(dense + grid(self.wake_edge, 0.1e-6))) + grid(self.schedule.stop, 0.1e-9)[int((self.wake_edge + 30e-9) / 0.1e-9) + 1:]
+        self.wake_edge = cycles[8].edge
+        # DIS is high from the edge that enters DISCHARGE to the one that enters RETAIN
+        self.dis_rise = cycles[3].edge + 0.5e-9
+        self.dis_fall = cycles[7].edge + 0.5e-9
+        self.spans = [(0, 120e-9, 0.1e-9), (0, self.schedule.stop, 0.1e-6),
+                      (self.wake_edge - 40e-9, cycles[-1].edge + pattern.PERIOD, 0.1e-9)]
         self.folder = tempfile.TemporaryDirectory()
-        Path(self.folder.name, "retention.params").write_text(f"level_v = {self.LEVEL}\n")
+        write_params(self.folder.name, self.name, level_v=LEVEL, pattern=0)
+        write_log(self.folder.name, 812.5)
 
     def tearDown(self):
         self.folder.cleanup()
 
-    def rail(self, start, slope):
-        """VCELL from start at the end of DISCHARGE down at slope (V/s) to the level, then flat."""
-        values = []
-        for time in self.times:
-            if time < self.dis_fall:
-                values.append(VDD)
-            elif time < self.wake_edge + 1e-9:
-                values.append(max(self.LEVEL, start - slope * (time - self.dis_fall)))
-            else:
-                values.append(VDD)
-        return values
+    def settling(self, start=0.50, slope=2e3, low=LEVEL - 0.010, final=LEVEL + 0.002):
+        """VCELL from start at the end of DISCHARGE down at slope (V/s) to low, then up to final."""
+        bottom = self.dis_fall + (start - low) / slope
+        return [(0.0, VDD), (self.dis_rise, VDD), (self.dis_fall, start), (bottom, low), (bottom + 10e-6, final),
+                (self.wake_edge, final), (self.wake_edge + 20e-9, VDD)]
 
-    def write(self, invert, start, slope):
-        schedule = self.schedule
-        columns = dout_columns(schedule, self.times, override=(lambda bit, time, value: VDD - value) if invert else None)
-        columns["vcell"] = self.rail(start, slope)
-        columns["dis"] = ramp(self.times, [(0, 0), (self.dis_fall - 40e-9, 1), (self.dis_fall, 0)])
-        write_waves(Path(self.folder.name) / f"retention_{invert}.dat", {"time": self.times} | columns)
+    def entry(self, start=0.50, slope=2e3):
+        return self.dis_fall + (start - LEVEL - BAND) / slope
 
-    def expected_hold(self, start, slope):
-        return (self.wake_edge - (self.dis_fall + (start - self.LEVEL - measure.BAND) / slope)) * 1e6
+    def rail_columns(self, times, rail):
+        dis = [(0.0, 0.0), (self.dis_rise - 25e-12, 0.0), (self.dis_rise + 25e-12, VDD),
+               (self.dis_fall - 25e-12, VDD), (self.dis_fall + 25e-12, 0.0)]
+        return {"vcell": linear(times, rail), "dis": linear(times, dis)}
 
-    def test_known_hold_and_worst_of_both_passes(self):
-        fast, slow = (0.50, 2e3), (0.52, 1e3)
-        for first, second in ((fast, slow), (slow, fast)):
-            self.write(0, *first)
-            self.write(1, *second)
-            figures = measure.retention_figures(self.folder.name, VDD)
-            self.assertEqual(figures["errors"], 0)
-            self.assertAlmostEqual(figures["settled_hold_us"], self.expected_hold(*slow), delta=0.15)
-            self.assertAlmostEqual(figures["rail_after_discharge_v"], 0.50, delta=1e-3)
-            self.assertAlmostEqual(figures["rail_min_v"], self.LEVEL, delta=1e-4)
-            self.assertAlmostEqual(figures["level_error_mv"], 0, delta=0.1)
+    def check_rail(self, figures, start=0.50, slope=2e3):
+        self.assertAlmostEqual(figures["settled_hold_us"], (self.wake_edge - self.entry(start, slope)) * 1e6, delta=1e-6)
+        self.assertAlmostEqual(figures["rail_after_discharge_v"], start, delta=1e-9)
+        self.assertAlmostEqual(figures["rail_min_v"], LEVEL - 0.010, delta=1e-9)
+        self.assertAlmostEqual(figures["level_error_mv"], 2.0, delta=1e-6)
+        self.assertAlmostEqual(figures["overshoot_mv"], 12.0, delta=1e-6)
+        self.assertEqual(figures["level_v"], LEVEL)
 
-    def test_rail_that_never_settles(self):
-        self.write(0, 0.50, 2e3)
-        self.write(1, 0.70, 1e2)
-        figures = measure.retention_figures(self.folder.name, VDD)
-        self.assertEqual(figures["settled_hold_us"], 0)
-        self.assertGreater(figures["level_error_mv"], 200)
-
-    def test_missing_second_pass_fails(self):
-        self.write(0, 0.50, 2e3)
-        with self.assertRaises(measure.MeasureError):
-            measure.retention_figures(self.folder.name, VDD)
-
-    def test_garbled_parameters_fail(self):
-        self.write(0, 0.50, 2e3)
-        self.write(1, 0.50, 2e3)
-        Path(self.folder.name, "retention.params").write_text("level_v = $&level_v\n")
-        with self.assertRaises(measure.MeasureError):
-            measure.retention_figures(self.folder.name, VDD)
+    def write_params(self, **values):
+        write_params(self.folder.name, self.name, **({"level_v": LEVEL, "pattern": 0} | values))
 
 
-class RetentionLow(unittest.TestCase):
-    """The low-trim bench holds one pattern a run and names it in its parameter file."""
+class Retention(HoldBench, unittest.TestCase):
+    def write(self, held=0, rail=None, margins=None, override=None):
+        margins = margins or {}
+        corners = [time for track in margins.values() for time, _ in track] + [time for time, _ in rail or self.settling()]
+        times = timeline(self.spans, corners)
+        columns = {"time": times} | dout_columns(self.schedule, times, held, override=override)
+        columns |= self.rail_columns(times, rail or self.settling())
+        columns |= cell_columns(self.schedule, times, held, pattern.PROBES, margins)
+        write_all(Path(self.folder.name) / "retention.dat", columns)
 
-    LEVEL = Retention.LEVEL
-    setUp, tearDown, rail, write, expected_hold = (Retention.setUp, Retention.tearDown, Retention.rail, Retention.write,
-                                                   Retention.expected_hold)
+    def figures(self):
+        return measure.retention_figures(self.folder.name, VDD)
 
-    def hold(self, declared, invert):
-        self.write(invert, 0.50, 2e3)
-        Path(self.folder.name, f"retention_{invert}.dat").rename(Path(self.folder.name, "retention_low.dat"))
-        Path(self.folder.name, "retention_low.params").write_text(f"level_v = {self.LEVEL}\npattern = {declared}\n")
+    def test_known_figures_in_either_pattern(self):
+        for held in (0, 1):
+            with self.subTest(held=held):
+                self.write_params(pattern=held)
+                self.write(held, margins={(4, 4): dip(0.35, 100e-6)})
+                figures = self.figures()
+                self.assertEqual(figures["errors"], 0)
+                self.check_rail(figures)
+                self.assertAlmostEqual(figures["margin_mv"], 350, delta=1e-6)
+                self.assertEqual(figures["cpu_s"], 812.5)
 
-    def test_inverse_read_as_declared(self):
-        self.hold(1, 1)
-        figures = measure.retention_low_figures(self.folder.name, VDD)
-        self.assertEqual(figures["errors"], 0)
-        self.assertAlmostEqual(figures["settled_hold_us"], self.expected_hold(0.50, 2e3), delta=0.15)
+    def test_worst_probe_first_or_last(self):
+        first, last = pattern.PROBES[0], pattern.PROBES[-1]
+        for worse, better in ((first, last), (last, first)):
+            with self.subTest(worse=worse):
+                self.write(margins={worse: dip(0.15, 60e-6), better: dip(0.25, 120e-6)})
+                self.assertAlmostEqual(self.figures()["margin_mv"], 150, delta=1e-6)
+
+    def test_flipped_probe_is_negative(self):
+        # (5, 5) holds 0 and (5, 10) holds 1
+        for cell in ((5, 5), (5, 10)):
+            with self.subTest(cell=cell):
+                self.write(margins={cell: flip(100e-6)})
+                figures = self.figures()
+                self.assertAlmostEqual(figures["margin_mv"], -800, delta=1e-6)
+                self.assertEqual(figures["errors"], 0)
 
     def test_wrong_pattern_counts_every_bit(self):
         for declared, held in ((0, 1), (1, 0)):
-            self.hold(declared, held)
-            self.assertEqual(measure.retention_low_figures(self.folder.name, VDD)["errors"], 256)
+            with self.subTest(declared=declared):
+                self.write_params(pattern=declared)
+                self.write(held)
+                figures = self.figures()
+                self.assertEqual(figures["errors"], 16 * 16)
+                self.assertAlmostEqual(figures["margin_mv"], -1200, delta=1e-6)
 
-    def test_missing_or_odd_pattern_fails(self):
-        self.hold(0, 0)
-        for text in (f"level_v = {self.LEVEL}\n", f"level_v = {self.LEVEL}\npattern = 2\n"):
-            Path(self.folder.name, "retention_low.params").write_text(text)
-            with self.assertRaises(measure.MeasureError):
-                measure.retention_low_figures(self.folder.name, VDD)
-        Path(self.folder.name, "retention_low.dat").unlink()
-        Path(self.folder.name, "retention_low.params").write_text(f"level_v = {self.LEVEL}\npattern = 0\n")
+    def test_one_wrong_bit(self):
+        read = [cycle for cycle in self.schedule.timed() if cycle.reads][9]
+
+        def wrong(bit, time, value):
+            inside = read.edge + 2.1e-9 < time < read.edge + pattern.PERIOD + 1e-9
+            return VDD - value if bit == 12 and inside else value
+
+        self.write(override=wrong)
+        self.assertEqual(self.figures()["errors"], 1)
+
+    def test_hold_counts_from_the_last_entry(self):
+        # the rail leaves the band at 60 us and comes back 1 us later
+        rail = self.settling()[:4] + [(self.settling()[3][0] + 10e-6, LEVEL), (60e-6, LEVEL), (60.5e-6, LEVEL + 0.05),
+                                       (61.5e-6, LEVEL), (self.wake_edge, LEVEL), (self.wake_edge + 20e-9, VDD)]
+        self.write(rail=rail)
+        figures = self.figures()
+        back = 60.5e-6 + 1e-6 * 0.03 / 0.05
+        self.assertAlmostEqual(figures["settled_hold_us"], (self.wake_edge - back) * 1e6, delta=1e-6)
+        self.assertAlmostEqual(figures["overshoot_mv"], 60, delta=1e-6)
+
+    def test_rail_that_never_settles(self):
+        self.write(rail=[(0.0, VDD), (self.dis_rise, VDD), (self.dis_fall, 0.70), (self.wake_edge, 0.70),
+                         (self.wake_edge + 20e-9, VDD)])
+        figures = self.figures()
+        self.assertEqual(figures["settled_hold_us"], 0)
+        self.assertAlmostEqual(figures["level_error_mv"], 262.5, delta=1e-6)
+
+    def test_missing_or_garbled_inputs_fail(self):
+        self.write()
+        breakages = {
+            "no parameters": lambda: Path(self.folder.name, "retention.params").unlink(),
+            "no pattern": lambda: write_params(self.folder.name, "retention", level_v=LEVEL),
+            "pattern 2": lambda: self.write_params(pattern=2),
+            "garbled level": lambda: Path(self.folder.name, "retention.params").write_text("level_v = $&level_v\npattern = 0\n"),
+            "no log": lambda: Path(self.folder.name, "run.log").unlink(),
+            "no analysis time": lambda: Path(self.folder.name, "run.log").write_text("Note: transient run\n"),
+            "garbled analysis time": lambda: Path(self.folder.name, "run.log").write_text("Total analysis time (seconds) = ?\n"),
+            "no waves": lambda: Path(self.folder.name, "retention.dat").rename(Path(self.folder.name, "retention_0.dat")),
+        }
+        for name, damage in breakages.items():
+            with self.subTest(name):
+                self.write_params()
+                write_log(self.folder.name, 812.5)
+                if not Path(self.folder.name, "retention.dat").exists():
+                    Path(self.folder.name, "retention_0.dat").rename(Path(self.folder.name, "retention.dat"))
+                damage()
+                with self.assertRaises(measure.MeasureError):
+                    self.figures()
+
+    # every bad input is a MeasureError, which the command line prints as one line
+    def test_missing_level_fails_cleanly(self):
+        self.write()
+        write_params(self.folder.name, "retention", pattern=0)
         with self.assertRaises(measure.MeasureError):
-            measure.retention_low_figures(self.folder.name, VDD)
+            self.figures()
+
+
+class RetentionLow(HoldBench, unittest.TestCase):
+    name = "retention_low"
+    CHECK = 151e-6
+
+    def write(self, held=0, margins=None, cell_times=None):
+        times = timeline(self.spans, [time for time, _ in self.settling()])
+        columns = {"time": times} | dout_columns(self.schedule, times, held)
+        columns |= self.rail_columns(times, self.settling())
+        write_waves(Path(self.folder.name) / "retention_low.dat", columns)
+        # the deck's linearized grid runs half a microsecond past the state check
+        cell_times = cell_times or grid(self.CHECK + 0.5e-6, 1e-6)
+        write_all(Path(self.folder.name) / "retention_low_cells.dat",
+                  {"time": cell_times} | cell_columns(self.schedule, cell_times, held, EVERY_CELL, margins))
+
+    def figures(self):
+        return measure.retention_low_figures(self.folder.name, VDD)
+
+    def test_state_check_time(self):
+        self.assertAlmostEqual(pattern.state_check_time(self.schedule), self.CHECK, delta=1e-12)
+
+    def test_clean_hold_in_either_pattern(self):
+        for held in (0, 1):
+            with self.subTest(held=held):
+                self.write_params(pattern=held)
+                self.write(held, margins={(7, 3): dip(0.30, 100e-6)})
+                figures = self.figures()
+                self.assertEqual((figures["errors"], figures["lost_cells"], figures["read_errors"]), (0, 0, 0))
+                self.check_rail(figures)
+                self.assertAlmostEqual(figures["margin_mv"], 300, delta=1e-6)
+                self.assertEqual(figures["cpu_s"], 812.5)
+
+    def test_worst_cell_first_or_last(self):
+        for worse, better in (((0, 0), (15, 15)), ((15, 15), (0, 0))):
+            with self.subTest(worse=worse):
+                self.write(margins={worse: dip(0.20, 50e-6), better: dip(0.40, 90e-6)})
+                self.assertAlmostEqual(self.figures()["margin_mv"], 200, delta=1e-6)
+
+    def test_one_flipped_cell(self):
+        # (9, 2) holds 1 and (9, 3) holds 0
+        for cell in ((9, 2), (9, 3)):
+            with self.subTest(cell=cell):
+                self.write(margins={cell: flip(140e-6)})
+                figures = self.figures()
+                self.assertEqual((figures["lost_cells"], figures["read_errors"], figures["errors"]), (1, 0, 1))
+                self.assertAlmostEqual(figures["margin_mv"], -800, delta=1e-6)
+
+    def test_cells_are_judged_at_the_state_check(self):
+        # a cell that recovers before the check is kept, one held but weak at the check is lost, and
+        # one that flips after the check is kept
+        margins = {(2, 2): [(0.0, VDD), (120e-6, VDD), (121e-6, -0.5), (130e-6, VDD)],
+                   (3, 8): [(0.0, VDD), (145e-6, VDD), (150e-6, 0.55)],
+                   (4, 8): [(0.0, VDD), (145e-6, VDD), (150e-6, 0.65)],
+                   (5, 8): [(0.0, VDD), (self.CHECK, VDD), (self.CHECK + 0.5e-6, -0.9)]}
+        self.write(margins=margins)
+        figures = self.figures()
+        self.assertEqual(figures["lost_cells"], 1)
+        self.assertAlmostEqual(figures["margin_mv"], -500, delta=1e-6)
+
+    def test_wrong_pattern_counts_every_cell_and_bit(self):
+        for declared, held in ((0, 1), (1, 0)):
+            with self.subTest(declared=declared):
+                self.write_params(pattern=declared)
+                self.write(held)
+                figures = self.figures()
+                self.assertEqual((figures["lost_cells"], figures["read_errors"], figures["errors"]), (256, 32, 288))
+
+    def test_missing_or_garbled_inputs_fail(self):
+        folder = Path(self.folder.name)
+        breakages = {
+            "no cells file": lambda: (folder / "retention_low_cells.dat").unlink(),
+            "no point at the check": lambda: self.write(cell_times=[time + 0.5e-6 for time in grid(self.CHECK - 1e-6, 1e-6)]),
+            "no parameters": lambda: (folder / "retention_low.params").unlink(),
+            "pattern 2": lambda: self.write_params(pattern=2),
+            "no log": lambda: (folder / "run.log").unlink(),
+            "no analysis time": lambda: (folder / "run.log").write_text("Note: transient run\n"),
+        }
+        for name, damage in breakages.items():
+            with self.subTest(name):
+                self.write()
+                self.write_params()
+                write_log(self.folder.name, 812.5)
+                damage()
+                with self.assertRaises(measure.MeasureError):
+                    self.figures()
 
 
 class Wake(unittest.TestCase):
+    RELEASES = [30.3e-9, 90.3e-9, 160.3e-9, 150.2803e-6]
+
     def setUp(self):
         self.schedule = pattern.wake()
-        cycles = self.schedule.timed()
-        self.releases = [cycles[index - 1].edge + pattern.HOLD for index, cycle in enumerate(cycles) if "sleep" in cycle.at_hold]
-        fine = set()
-        for release in self.releases:
-            fine.update(release - 40e-9 + step for step in grid(80e-9, 0.1e-9))
-        times = set(grid(self.schedule.stop, 1e-9)) | fine
-        self.times = sorted(time for time in times if time <= self.schedule.stop)
+        self.cycles = self.schedule.timed()
+        self.releases = measure.releases(self.schedule)
+        self.times = timeline([(0, 300e-9, 0.1e-9), (0, self.schedule.stop, 0.1e-6),
+                               (self.cycles[-5].edge - 20e-9, self.schedule.stop, 0.1e-9)])
         self.folder = tempfile.TemporaryDirectory()
+        write_log(self.folder.name, 455.0)
 
     def tearDown(self):
         self.folder.cleanup()
 
-    def write(self, delays):
-        columns = dout_columns(self.schedule, self.times)
-        columns["v(sleep)"] = ramp(self.times, [(0, 0)] + [(release - 39e-9, 1) for release in self.releases[:1]]
-                                   + sum(([(release, 0), (release + 45e-9, 1)] for release in self.releases[:-1]), [])
-                                   + [(self.releases[-1], 0)])
-        ready = [(0, 1)]
-        for release, delay in zip(self.releases, delays):
-            ready += [(release - 30e-9, 0), (release + delay, 1)]
-        columns["v(ready)"] = ramp(self.times, ready)
-        write_waves(Path(self.folder.name) / "wake.dat", {"time": self.times} | columns)
+    def write(self, delays, override=None, margins=None, ready=True):
+        columns = {"time": self.times} | dout_columns(self.schedule, self.times, override=override)
+        columns["v(sleep)"] = ramp(self.times, [(when - 25e-12, level) for when, level in self.schedule.levels("SLEEP")])
+        # READY falls a nanosecond after the edge that samples SLEEP and rises delay after the release
+        entries = [cycle.edge + 1e-9 for last, cycle in zip(self.cycles, self.cycles[1:]) if cycle.sleep and not last.sleep]
+        changes = [(0, 1)]
+        for entry, release, delay in zip(entries, self.releases, delays):
+            changes += [(entry, 0), (release + delay - 25e-12, 1)]
+        columns["v(ready)"] = ramp(self.times, sorted(changes)) if ready else [0.0] * len(self.times)
+        columns |= cell_columns(self.schedule, self.times, 0, pattern.PROBES, margins)
+        write_all(Path(self.folder.name) / "wake.dat", columns)
+        return measure.wake_figures(self.folder.name, VDD)
+
+    def test_releases_from_the_schedule(self):
+        self.assertEqual(len(self.releases), 4)
+        for found, known in zip(self.releases, self.RELEASES):
+            self.assertAlmostEqual(found, known, delta=1e-15)
+        retention = pattern.retention()
+        self.assertEqual(len(measure.releases(retention)), 1)
+        self.assertAlmostEqual(measure.releases(retention)[0], 150.089e-6, delta=1e-15)
+        self.assertEqual(measure.releases(pattern.sleep_current()), [])
 
     def test_worst_release_in_either_order(self):
-        for delays in ([19e-9, 12e-9, 12e-9, 12e-9], [12e-9, 12e-9, 12e-9, 21e-9]):
-            self.write(delays)
-            figures = measure.wake_figures(self.folder.name, VDD)
-            self.assertAlmostEqual(figures["wake_ns"], max(delays) * 1e9, delta=0.1)
-            self.assertEqual(figures["releases"], 4)
+        for delays in ([19e-9, 12e-9, 13e-9, 14e-9], [12e-9, 13e-9, 14e-9, 21e-9]):
+            with self.subTest(delays=delays):
+                figures = self.write(delays)
+                self.assertAlmostEqual(figures["wake_ns"], max(delays) * 1e9, delta=0.06)
+                self.assertEqual(figures["releases"], 4)
+                self.assertEqual((figures["first_read_errors"], figures["dout_errors"]), (0, 0))
+                self.assertAlmostEqual(figures["margin_mv"], 1200, delta=1e-6)
+                self.assertEqual(figures["cpu_s"], 455.0)
+
+    def test_write_taken_before_ready(self):
+        first_read = self.cycles[11]
+        self.assertTrue(first_read.reads and not self.cycles[10].executes)
+
+        # DOUT shows the word of the write that should have been ignored
+        def written(bit, time, value):
+            inside = first_read.edge + 2.1e-9 < time < first_read.edge + pattern.PERIOD + 1e-9
+            return VDD * ((self.cycles[10].din >> bit) & 1) if inside else value
+
+        figures = self.write([15e-9] * 4, override=written)
+        self.assertEqual((figures["first_read_errors"], figures["dout_errors"]), (16, 16))
+
+    def test_margin_of_the_worst_probe(self):
+        first, last = pattern.PROBES[0], pattern.PROBES[-1]
+        for worse, better in ((first, last), (last, first)):
+            with self.subTest(worse=worse):
+                figures = self.write([15e-9] * 4, margins={worse: dip(0.42, 100e-6), better: dip(0.61, 50e-6)})
+                self.assertAlmostEqual(figures["margin_mv"], 420, delta=1e-6)
+
+    def test_ready_that_never_rises_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.write([15e-9] * 4, ready=False)
+
+    def test_missing_log_fails(self):
+        Path(self.folder.name, "run.log").unlink()
+        with self.assertRaises(measure.MeasureError):
+            self.write([15e-9] * 4)
 
 
 class ReadAccess(unittest.TestCase):
@@ -285,6 +625,7 @@ class ReadAccess(unittest.TestCase):
         self.schedule = pattern.read_access()
         self.times = grid(self.schedule.stop, 0.02e-9)
         self.folder = tempfile.TemporaryDirectory()
+        write_log(self.folder.name, 31.0)
         self.reads = [cycle for cycle in self.schedule.timed() if cycle.reads]
 
     def tearDown(self):
@@ -303,7 +644,7 @@ class ReadAccess(unittest.TestCase):
     def test_worst_bit_and_read(self):
         figures = self.write(lambda index, bit: 3.0e-9 if (index, bit) == (2, 9) else 1.5e-9)
         self.assertAlmostEqual(figures["access_ns"], 3.0, delta=0.02)
-        self.assertEqual(figures["read_errors"], 0)
+        self.assertEqual((figures["read_errors"], figures["late_bits"], figures["cpu_s"]), (0, 0, 31.0))
         figures = self.write(lambda index, bit: 2.2e-9 if (index, bit) == (4, 0) else 1.1e-9)
         self.assertAlmostEqual(figures["access_ns"], 2.2, delta=0.02)
 
@@ -312,33 +653,66 @@ class ReadAccess(unittest.TestCase):
         self.assertTrue(math.isnan(figures["access_ns"]))
         self.assertEqual(figures["late_bits"], 1)
 
+    def test_missing_log_fails(self):
+        Path(self.folder.name, "run.log").unlink()
+        with self.assertRaises(measure.MeasureError):
+            self.write(lambda index, bit: 1.5e-9)
+
 
 class SleepCurrent(unittest.TestCase):
     def setUp(self):
         self.schedule = pattern.sleep_current()
-        self.times = grid(self.schedule.stop, 0.05e-6)
+        self.stopped = next(cycle for cycle in self.schedule.timed() if cycle.gap)
+        self.times = timeline([(0, self.schedule.stop, 0.05e-6)], [self.schedule.stop - 10e-6])
         self.folder = tempfile.TemporaryDirectory()
+        write_log(self.folder.name, 61.25, 58.5)
 
     def tearDown(self):
         self.folder.cleanup()
 
-    def write(self, name, awake, asleep, bias):
-        stopped = next(cycle for cycle in self.schedule.timed() if cycle.gap)
+    def write(self, name, awake, asleep, bias, margins=None):
         # the supply current drops once the sleep entry has started, after the awake window
-        ivddr = [awake if time < stopped.edge + 0.2e-6 else asleep for time in self.times]
-        write_waves(Path(self.folder.name) / name, {"time": self.times, "v(clk)": [0.0] * len(self.times), "vcell": [0.44] * len(self.times),
-                                                    "ivdd": [0.3e-6] * len(self.times), "ivddr": ivddr, "ibias": [bias] * len(self.times)})
+        ivddr = [awake if time < self.stopped.edge + 0.2e-6 else asleep for time in self.times]
+        # VCELL rises 2 mV over the last 10 us
+        vcell = linear(self.times, [(0.0, 0.44), (self.schedule.stop - 10e-6, 0.44), (self.schedule.stop, 0.442)])
+        columns = {"time": self.times, "v(clk)": [0.0] * len(self.times), "vcell": vcell,
+                   "ivdd": [0.3e-6] * len(self.times), "ivddr": ivddr, "ibias": [bias] * len(self.times)}
+        write_all(Path(self.folder.name) / name, columns | cell_columns(self.schedule, self.times, 0, pattern.PROBES, margins))
 
-    def test_known_ratio(self):
+    def test_known_figures(self):
         self.write("sleep_current_0.dat", 0.70e-6, 0.20e-6, 10e-9)
         self.write("sleep_current_1.dat", 0.90e-6, 0.25e-6, 11e-9)
         figures = measure.sleep_current_figures(self.folder.name, 1.32)
         self.assertAlmostEqual(figures["sleep_ratio"], (0.25 + 0.011) / 0.70, places=4)
+        self.assertAlmostEqual(figures["sleep_ua"], 0.261, places=6)
+        self.assertAlmostEqual(figures["awake_ua"], 0.70, places=6)
+        self.assertAlmostEqual(figures["bias_ua"], 0.011, places=6)
         self.assertAlmostEqual(figures["vdd_sleep_leak_ua"], 0.3, places=4)
+        self.assertAlmostEqual(figures["sleep_rail_v"], 0.442, delta=1e-6)
+        self.assertAlmostEqual(figures["sleep_rail_drift_mv"], 2.0, delta=1e-3)
+        self.assertAlmostEqual(figures["margin_mv"], 1200, delta=1e-6)
+        self.assertAlmostEqual(figures["cpu_s"], 119.75, places=9)
+
+    def test_margin_from_either_run(self):
+        for weak in ("sleep_current_0.dat", "sleep_current_1.dat"):
+            with self.subTest(weak=weak):
+                for name in ("sleep_current_0.dat", "sleep_current_1.dat"):
+                    low = 0.27 if name == weak else 0.33
+                    self.write(name, 0.70e-6, 0.20e-6, 10e-9, margins={(6, 9): dip(low, 30e-6, 2e-6)})
+                self.assertAlmostEqual(measure.sleep_current_figures(self.folder.name, 1.32)["margin_mv"], 270, delta=1e-6)
 
     def test_no_leakage_fails(self):
         self.write("sleep_current_0.dat", 0.0, 0.20e-6, 10e-9)
         self.write("sleep_current_1.dat", 0.90e-6, 0.25e-6, 11e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.sleep_current_figures(self.folder.name, 1.32)
+
+    def test_missing_run_or_log_fails(self):
+        self.write("sleep_current_0.dat", 0.70e-6, 0.20e-6, 10e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.sleep_current_figures(self.folder.name, 1.32)
+        self.write("sleep_current_1.dat", 0.90e-6, 0.25e-6, 11e-9)
+        Path(self.folder.name, "run.log").unlink()
         with self.assertRaises(measure.MeasureError):
             measure.sleep_current_figures(self.folder.name, 1.32)
 
@@ -347,18 +721,21 @@ class ActivePower(unittest.TestCase):
     def test_known_power(self):
         schedule = pattern.active_power()
         times = grid(schedule.stop, 0.1e-9)
+        start = schedule.timed()[1].edge
         with tempfile.TemporaryDirectory() as folder:
             columns = dout_columns(schedule, times)
-            columns["ivdd"] = [100e-6] * len(times)
-            columns["ivddr"] = [10e-6] * len(times)
+            # reset and the first idle edge draw more, outside the access window
+            columns["ivdd"] = [100e-6 if time > start - 1e-9 else 1e-3 for time in times]
+            columns["ivddr"] = [10e-6 if time > start - 1e-9 else 1e-3 for time in times]
             write_waves(Path(folder) / "active_power.dat", {"time": times} | columns)
+            write_log(folder, 27.0)
             figures = measure.active_power_figures(folder, 1.2)
+            Path(folder, "run.log").unlink()
+            with self.assertRaises(measure.MeasureError):
+                measure.active_power_figures(folder, 1.2)
         self.assertAlmostEqual(figures["power_uw"], 132.0, places=3)
         self.assertEqual(figures["read_errors"], 0)
-
-
-if __name__ == "__main__":
-    unittest.main()
+        self.assertEqual(figures["cpu_s"], 27.0)
 
 
 class Stability(unittest.TestCase):
@@ -409,3 +786,7 @@ class Stability(unittest.TestCase):
             self.write(folder, params=False)
             with self.assertRaises(measure.MeasureError):
                 measure.stability_figures(folder, 1.2)
+
+
+if __name__ == "__main__":
+    unittest.main()

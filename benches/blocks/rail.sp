@@ -86,12 +86,23 @@ XARRAY 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(xarray.xr15c8.q)=0 v(xarray.xr15c9.q)={vdd} v(xarray.xr15c10.q)=0 v(xarray.xr15c11.q)={vdd} v(xarray.xr15c12.q)=0 v(xarray.xr15c13.q)={vdd} v(xarray.xr15c14.q)=0 v(xarray.xr15c15.q)={vdd}
 
 .option method=gear reltol=1e-4
-.tran 1n {t_stop} 0 1u
+* a storage node holds under 1 fC, so the step is kept short in the hold
+.tran 1n {t_stop} 0 100n
 
 .control
 set num_threads=1
 save v(vcell) v(hdr_off) v(dis) v(reg_en)
+save v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb)
+save v(xarray.xr15c0.q) v(xarray.xr15c0.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
 run
+
+* smallest signed margin of the corner cells, negative once one of them flips
+let ones_0 = vecmin(v(xarray.xr0c0.q) - v(xarray.xr0c0.qb))
+let zeros_0 = vecmin(v(xarray.xr0c1.qb) - v(xarray.xr0c1.q))
+let zeros_15 = vecmin(v(xarray.xr15c0.qb) - v(xarray.xr15c0.q))
+let ones_15 = vecmin(v(xarray.xr15c15.q) - v(xarray.xr15c15.qb))
+compose margins values $&ones_0 $&zeros_0 $&zeros_15 $&ones_15
+let margin_mv = 1000*vecmin(margins)
 
 * discharge and sleep
 meas tran rail_after_discharge_v find v(vcell) at=$&t_retain
@@ -114,5 +125,5 @@ let header_on_v = vdd/2
 meas tran t_restored when v(vcell)=$&restored_v rise=1 td=$&t_wake
 meas tran t_header_on when v(hdr_off)=$&header_on_v fall=1 td=$&t_wake
 let restore_ns = (t_restored - t_header_on)*1e9
-print settle_us level_error_mv overshoot_mv restore_ns
+print settle_us level_error_mv overshoot_mv restore_ns margin_mv
 .endc

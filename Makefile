@@ -5,7 +5,7 @@ LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_
 KIT_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 BENCHES = function retention retention_low wake read_access sleep_current active_power
 
-.PHONY: all seq array stimuli test signoff pending clean
+.PHONY: all seq array stimuli test signoff sleep_typical pending clean
 
 all: seq array stimuli
 
@@ -35,6 +35,10 @@ test: seq
 
 signoff: all
 	signoff run signoff/rsram.toml
+
+# sleep ratio at the typical corner, 27 and 100 C, beside the row's fast corner; about 4 CPU minutes a run
+sleep_typical: all
+	signoff sim signoff/rsram.toml sleep_current --corner tt --at temp=27,100 --out build/sleep_typical
 
 pending:
 	cat signoff/pending

@@ -169,14 +169,6 @@ class Schedule:
                 samples.append((cycle.edge + PERIOD - SAMPLE_BEFORE_EDGE, last, cycle.reads))
         return samples
 
-    def stored(self):
-        """Word of every row at the end of the schedule, for pattern 0."""
-        memory = dict(self.preload)
-        for cycle in self.timed():
-            if cycle.writes:
-                memory[cycle.addr] = cycle.din & WORD_MASK
-        return memory
-
 
 def pwl(changes, high="{vin}", low="0"):
     points = []

@@ -194,3 +194,17 @@ Cells flipped inside one long step of a hold
    of probed cells, which turns negative on a flip. The same case then holds every cell with a margin
    of 443 mV (``signoff sim ... retention_low --corner ss --at vdd=1.08``, schematic). chgtol 1e-18 C
    also held the cells, at 3.8 times the CPU.
+
+Timestep too small after the first edge at ss 1.32 V
+   With the inverse pattern the retention benches drove every DIN high, since the stimulus inverted
+   the data pins with the pattern. At ss 1.32 V that operating point fell through dynamic and true
+   gmin stepping into source stepping, with a singular node inside a DIN drive resistor, and both the
+   retention and the low-trim run then stopped 0.4 ns after the first edge with "timestep too small"
+   on the VDDR source. Data pins now follow the pattern only in benches that write, and stay low
+   elsewhere. Both runs then held every cell.
+
+Slow runs at ss 1.32 V
+   The retention runs at ss and sf 1.32 V take 780 to 830 CPU s against 375 to 430 s at 1.08 V
+   (``.ci/run`` of commit 3138704), with the same number of accepted time points. Newton needs about eight iterations a point there, against
+   about four at tt, and a fifth of the points are rejected. Each run still stays well under the
+   16 minutes that we allow one run, so this is not pursued further here.

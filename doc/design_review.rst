@@ -137,7 +137,8 @@ named here prints the figure at every corner that its row runs.
      - product
      - None in this revision. The ratio is published at tt 27 and 100 C beside the row. A bias that
        tracks leakage would need its own review.
-     - ``sleep_current`` at tt, 27 and 100 C (README).
+     - ``make sleep_typical`` runs ``sleep_current`` at tt, 27 and 100 C; the README gives the
+       ratios.
    * - A1
      - About 1,300 clock cycles at 25 CPU-s each do not fit in an hour on eight cores, and the runs
        were already packed at 93%.

@@ -60,31 +60,57 @@ coverage are in `doc/design_review.rst`, and the failures met while designing in
 
 Every figure below comes from schematic simulation in ngspice on the kit's models, with junction
 areas and estimated wire loads, and was printed by `signoff run signoff/rsram.toml` in
-the whole `.ci/run` of commit c81c1e0 on a clean clone, 2026-12-24. No figure comes from the model or an
-extracted layout yet. "Worst" is the worst value over the row's corners and conditions.
+the whole `.ci/run` of commit 3138704 on a clean clone, 2026-12-24. No figure comes from the model or an
+extracted layout yet. "Worst" is the worst value over the row's corners and conditions. The function
+and retention rows run the checkerboard (pattern 0) and its inverse (pattern 1) as separate runs.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_typical: checkerboard and inverse written and read back | 0 bits | 0 bits | tt | met |
-| function_corners | 0 bits | 0 bits | all five corners | met |
-| retention_errors: checkerboard and inverse held, woken and read back | 0 bits | 0 bits | all corners, 1.08 and 1.32 V | met |
-| retention_settled_hold: held within 20 mV of the level before wake | at least 1 us | 54.99 us | ss 1.32 V | met |
+| function_typical: each pattern written over its inverse and read back | 0 bits | 0 bits | tt, both patterns | met |
+| function_corners | 0 bits | 0 bits | all five corners, both patterns | met |
+| retention_errors: each pattern held, woken and read back | 0 bits | 0 bits | all corners, 1.08 and 1.32 V, both patterns | met |
+| retention_settled_hold: held within 20 mV of the level before wake | at least 1 us | 55.03 us | ss 1.32 V | met |
 | drv_guard: trimmed level less the worst DRV of a 16-cell column | at least 100 mV | 212.1 mV | ff 100 C, sample 27 of 32 | met |
-| wake_time: SLEEP release to READY | at most 30 ns | 20.00 ns | ss | met |
+| wake_time: SLEEP release to READY | at most 30 ns | 19.99 ns | ss | met |
 | wake_first_read: errors in the first read after READY | 0 bits | 0 bits | all corners | met |
 | read_access: clock rise to DOUT | at most 6 ns | 2.39 ns | ss 0 C (schematic array) | met on the schematic; the row names the extracted array, not drawn yet |
 | sleep_ratio: sleep current over the array's leakage at 1.2 V | at most 0.5 | 0.289 | ff 1.32 V 100 C | met |
-| active_power: alternating reads and writes at 100 MHz | at most 500 uW | 250.9 uW | tt | met |
+| active_power: alternating reads and writes at 100 MHz | at most 500 uW | 233.6 uW | tt | met |
 | regulator_phase_margin | at least 45 deg | 61.1 deg | ff 100 C | met |
-| retention_trim_lower (stretch): retention one trim step below the chosen code | 0 bits | 128 bits | ss 1.08 V | missed (stretch, gates nothing) |
+| retention_trim_lower (stretch): retention one trim step below the chosen code | 0 bits | 0 bits | all corners, 1.08 and 1.32 V | met (stretch) |
 | model_standby, break_even (stretch), sequencer_bench, sequencer_reset, sequencer_routing, sequencer_setup, sequencer_hold, latchup_tie_distance, wide_metal_spacing | | not measured | | pending: their benches are not built yet |
+
+The low-trim stretch row counts the cells that have lost their state at the cell nodes after wake,
+plus the wrong DOUT bits of two rows read back (rows 0 and 15). Every binding retention row reads all
+sixteen rows back.
 
 Figures printed beside the rows in the same run, for the findings of the design review: rail at the
 end of DISCHARGE 0.479 V at its lowest (ff 1.08 V) against a level of 0.4375 V; lowest rail in the
-hold 0.428 V (ff 1.08 V); level error at wake -8.4 mV at worst (ff 1.08 V); overshoot after the
-rail's minimum at most 0.65 mV; in sleep at ff 100 C, 0.347 uA on VDDR with 0.011 uA of bias against
+hold 0.429 V (ff 1.08 V); level error at wake -8.4 mV at worst (ff 1.08 V); overshoot after the
+rail's minimum at most 0.32 mV; in sleep at ff 100 C, 0.347 uA on VDDR with 0.011 uA of bias against
 1.20 uA awake, and 2.42 uA of periphery leakage on VDD, which the row leaves out. The stability
 bench prints the pass current and the tail drain voltage at every corner and temperature.
+
+Every bench that holds cells prints `margin_mv`, the smallest signed margin (Q - QB) of probed cells
+over the run, with the sign of the stored value, so it turns negative on a flip. Its lowest value
+was 428.8 mV in retention (ff 1.08 V), 401.9 mV in the low-trim bench (ff 1.08 V, taken on a 1 us
+grid of all 256 cells), 430.3 mV in wake and 429.6 mV in sleep_current (both ff).
+
+### Where sleep pays
+
+The sleep row is specified at ff 100 C, where the array leaks most. At the typical corner the
+regulator's own current (about 11 nA of bias plus the tail and the 20 nA rail sink) weighs far more
+against a small array leakage, so at room temperature sleep costs more than staying awake:
+
+| Corner | Array awake at 1.2 V | Array and regulator asleep | Sleep ratio | Source |
+|---|---|---|---|---|
+| tt 27 C | 0.0110 uA | 0.0438 uA | 3.97 | `signoff sim` at tt, 27 and 100 C, tree of commit cb2e75c, schematic |
+| tt 100 C | 0.179 uA | 0.113 uA | 0.63 | `signoff sim` at tt, 27 and 100 C, tree of commit cb2e75c, schematic |
+| ff 100 C, 1.32 V | 1.20 uA | 0.347 uA | 0.289 | `.ci/run` of commit 3138704, schematic |
+
+At tt 27 C the rail is still falling through the 40 us settle window of the bench (0.492 V, 21 mV
+over the last 10 us), so the asleep figure there is a little high. A bias that tracks the array's
+leakage would move the break-even point, and would need its own review.
 
 ## Setting up and testing
 
@@ -100,8 +126,9 @@ make test
 `make all` synthesises the sequencer and writes its kit-cell netlist, and rewrites the generated
 netlist and bench stimuli from their scripts. `make test` runs the project's own tests and ends
 with a count of passes and failures. `make signoff` runs `signoff run signoff/rsram.toml`, and
-`.ci/run` does all of this the way CI does, printing the pending list and the wall time of each
-sign-off run.
+`.ci/run` does all of this the way CI does, printing the pending list, the wall time of each
+sign-off run and the CPU time of each of its runs. `make sleep_typical` runs the sleep bench at the
+typical corner, 27 and 100 C, which no row asks for (about 4 CPU minutes a run).
 
 ## Benches
 
@@ -111,25 +138,34 @@ waveforms by `benches/measure.py`, which is tested in `tests/`. Every input reac
 through a kit poly resistor of about 200 Ohm with 150 ps edges, DOUT carries 10 fF, and the clock
 stops low through the long sleep holds.
 
-Each bench's CPU time is one run at tt on one thread, as signoff runs it: with the eight runs of a
-whole `.ci/run` side by side on eight cores for function, retention, retention_low, wake,
-active_power and stability, and with `signoff sim ... --corner tt` beside that run for the benches
-whose rows have no tt corner (read_access, sleep_current, drv).
+Inputs change right after the 0.3 ns hold time of the edge before, so each clock cycle has one
+cluster of events. The setup case (every input exactly 1.0 ns before its edge) is kept in
+`read_access` and in the cycle that follows the stray address of `function`. Cells are preloaded by
+`.ic` on Q alone. A pattern is preloaded in the retention benches, and its inverse in `function`, so
+that every write flips its cell. The decks with a clocked part only bound the step at 1 ns. The
+decks with a hold bound it at 100 ns, because a storage node holds under 1 fC and a longer step
+once let every stored 1 turn over unseen (design notes).
 
-| Bench | Rows | Runs in CI | CPU time of one tt run |
-|---|---|---|---|
-| `function` | function_typical, function_corners | 5 | 28.9 min |
-| `retention` (two patterns a run) | retention_errors, retention_settled_hold | 10 | 25.9 min at 1.08 V, 27.8 min at 1.32 V |
-| `retention_low` (one pattern a run) | retention_trim_lower (stretch) | 10 | 9.2 min at 1.08 V, 9.5 min at 1.32 V |
-| `wake` | wake_time, wake_first_read | 5 | 11.2 min |
-| `read_access` | read_access | 2 | 4.5 min (0 C), 4.3 min (100 C) |
-| `sleep_current` | sleep_ratio | 1 | 12.1 min |
-| `active_power` | active_power | 1 | 7.9 min |
-| `stability` | regulator_phase_margin | 10 | 15 s (0 C), 10 s (100 C) |
-| `drv` (block bench of 16 cells, one mismatch sample) | drv_guard | 128 | 12 s a sample, both n-well supplies |
+A clock cycle of the whole macro costs about as much CPU with or without an access, so the budget is
+counted in cycles. Each bench prints `cpu_s`, the CPU time of its analyses on one thread (netlist
+parsing, about 6 s, is left out), and `.ci/run` lists it for every run. The figures below come from
+the `.ci/run` of commit 3138704, with eight runs side by side on eight cores.
 
-The whole `.ci/run` took 83 minutes (4965 s; the signoff run 4951 s) on eight cores, over the
-hour that it is meant to fit in; the pending list records it.
+| Bench | Rows | Edges a run | Runs in CI | CPU time of one run |
+|---|---|---|---|---|
+| `function` | function_typical, function_corners | 34 | 10 | 7.4 to 7.8 min at tt, 8.1 min at worst (ss) |
+| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 6.4 to 6.9 min at tt, 13.9 min at ss 1.32 V |
+| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.6 to 4.1 min at tt, 6.8 min at ss 1.32 V |
+| `wake` | wake_time, wake_first_read | 32 and a 150 us hold | 5 | 7.9 min at tt |
+| `read_access` | read_access | 6 | 2 | 1.8 min (ss 0 C), 1.7 min (ss 100 C) |
+| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 3.6 min (ff) |
+| `active_power` | active_power | 21 | 1 | 5.2 min at tt |
+| `stability` | regulator_phase_margin | operating point and .ac | 10 | about 7 s of wall time (tt 27 C, `signoff sim`) |
+| `drv` (block bench of 16 cells, one mismatch sample) | drv_guard | slow rail ramp | 128 | about 4 s of wall time a sample, both n-well supplies (`signoff sim`, ss 0 C) |
+
+The macro runs took 324 CPU minutes in all, and the whole `.ci/run` took 45 minutes (2709 s; the
+signoff run 2698 s) on eight cores. The runs at ss 1.32 V take about twice the CPU of the other
+corners, with as many time points but about eight Newton iterations each (design notes).
 
 The block benches in `benches/blocks/` (column, rowdec, seq, rail) were used to design each block
 and are registered in the configuration without rows, so CI does not run them. Their measures are

@@ -5,9 +5,12 @@ import argparse
 import math
 import os
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
 
 CELLS = 16
-PARAMS = "drv.params"
 
 # sane range of the regulator level, in volts
 LEVEL_LOW = 0.3
@@ -97,27 +100,10 @@ def worst_drv(directory):
 
 def read_level(directory):
     """Nominal rail level of the trim code, as the deck wrote it in drv.params."""
-    path = os.path.join(directory, PARAMS)
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
-
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition("=")
-        try:
-            if not equals:
-                raise ValueError
-            values[name.strip()] = float(text)
-        except ValueError:
-            raise InputError(f"{path}: line {number} is not 'name = number'")
-    if "level_v" not in values:
-        raise InputError(f"{path}: no level_v")
-    return values["level_v"]
+        return measure.read_param(directory, "drv", "level_v")
+    except measure.MeasureError as error:
+        raise InputError(str(error)) from None
 
 
 def main(argv):

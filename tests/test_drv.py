@@ -120,7 +120,7 @@ class Level(unittest.TestCase):
         # cell 5 holding 1 flips between 0.22 V and 0.20 V, so its DRV is 210 mV
         with tempfile.TemporaryDirectory() as directory:
             write_set(directory, {("108", 1): {5: (0.22, 0.20)}})
-            Path(directory, drv.PARAMS).write_text(params)
+            Path(directory, "drv.params").write_text(params)
             result = run_script("--dir", directory)
             self.assertEqual(result.returncode, 0, result.stderr)
             return figures(result.stdout)
@@ -140,7 +140,7 @@ class BadParams(unittest.TestCase):
         with tempfile.TemporaryDirectory() as directory:
             write_set(directory)
             if params is not None:
-                Path(directory, drv.PARAMS).write_text(params)
+                Path(directory, "drv.params").write_text(params)
             result = run_script("--dir", directory)
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn("guard_mv", result.stdout)

@@ -101,7 +101,7 @@ def worst_drv(directory):
 def read_level(directory):
     """Nominal rail level of the trim code, as the deck wrote it in drv.params."""
     try:
-        return measure.read_param(directory, "drv", "level_v")
+        return measure.read_params(directory, "drv", ("level_v",))["level_v"]
     except measure.MeasureError as error:
         raise InputError(str(error)) from None
 

@@ -190,7 +190,8 @@ def settled_hold(waves, level, start, end):
 
 # bench figures
 
-def read_params(folder, name):
+def read_params(folder, name, required=()):
+    """Values that the deck wrote to NAME.params. A pattern, where given, must be 0 or 1."""
     path = Path(folder) / f"{name}.params"
     if not path.is_file():
         raise MeasureError(f"{path}: no parameter file")
@@ -205,22 +206,19 @@ def read_params(folder, name):
             raise MeasureError(f"{path}: unreadable line {line!r}") from None
         if not equals:
             raise MeasureError(f"{path}: unreadable line {line!r}")
+    for key in required:
+        if key not in values:
+            raise MeasureError(f"{path}: no {key}")
+    if "pattern" in values:
+        if values["pattern"] not in (0, 1):
+            raise MeasureError(f"{path}: names no pattern 0 or 1")
+        values["pattern"] = int(values["pattern"])
     return values
-
-
-def read_param(folder, name, key):
-    values = read_params(folder, name)
-    if key not in values:
-        raise MeasureError(f"{Path(folder) / name}.params: no {key}")
-    return values[key]
 
 
 def held_pattern(folder, name):
     """The pattern that the deck ran, 0 for the checkerboard and 1 for its inverse."""
-    held = read_params(folder, name).get("pattern")
-    if held not in (0, 1):
-        raise MeasureError(f"{folder}: {name}.params names no pattern 0 or 1")
-    return int(held)
+    return read_params(folder, name, ("pattern",))["pattern"]
 
 
 ANALYSIS_TIME = "Total analysis time (seconds) ="
@@ -279,8 +277,8 @@ def rail_figures(waves, level, vdd, start, wake_edge):
 
 def retention_figures(folder, vdd):
     schedule = pattern.retention()
-    held = held_pattern(folder, "retention")
-    level = read_param(folder, "retention", "level_v")
+    params = read_params(folder, "retention", ("pattern", "level_v"))
+    held, level = params["pattern"], params["level_v"]
     waves = load(Path(folder) / "retention.dat")
     cycles = schedule.timed()
     wake_edge = next(cycle.edge for cycle in cycles if cycle.gap)
@@ -297,8 +295,8 @@ def retention_low_figures(folder, vdd):
 
     Every cell is saved on a coarse grid only, so the margin here is taken on that grid."""
     schedule = pattern.retention_low()
-    held = held_pattern(folder, "retention_low")
-    level = read_param(folder, "retention_low", "level_v")
+    params = read_params(folder, "retention_low", ("pattern", "level_v"))
+    held, level = params["pattern"], params["level_v"]
     waves = load(Path(folder) / "retention_low.dat")
     cells = load(Path(folder) / "retention_low_cells.dat")
     cycles = schedule.timed()
@@ -411,7 +409,7 @@ def active_power_figures(folder, vdd):
 def stability_figures(folder, vdd):
     """Phase margin of the loop gain that the deck writes as loop_re and loop_im over frequency."""
     waves = load(Path(folder) / "stability_ac.dat")
-    operating = {key: read_param(folder, "stability", key) for key in ("dc_level_v", "level_v", "pass_current_na", "tail_drain_v")}
+    operating = read_params(folder, "stability", ("dc_level_v", "level_v", "pass_current_na", "tail_drain_v"))
     frequency = waves.time
     magnitude = [math.hypot(re, im) for re, im in zip(waves["loop_re"], waves["loop_im"])]
     phase, previous = [], 0.0

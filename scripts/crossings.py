@@ -204,8 +204,9 @@ def document(corners, results, command, when, commit):
         "transistors with slow resistors and capacitors. Each block's shortest bench is run once more,",
         "outside CI, at the crossings that the specification's ranges also allow: slow and fast",
         "transistors at the other end of temperature or supply, and the kit's resistor and capacitor",
-        "corners set against the transistors. One supply feeds both VDD and VDDR. The drv bench runs the",
-        "nominal sample without mismatch, and the stability bench runs at the crossing's own temperature.",
+        "corners set against the transistors. The crossing's supply feeds VDD or VDDR, whichever the",
+        "block has, and the drv bench holds its cells at both n-well supplies, 1.08 and 1.32 V, in the",
+        "nominal sample without mismatch. The stability bench runs at the crossing's own temperature.",
         "",
     ]
     lines += corners_table(corners)

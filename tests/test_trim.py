@@ -56,6 +56,12 @@ class DrvOutput(unittest.TestCase):
         with self.assertRaises(trim.TrimError):
             trim.parse_drv("")
 
+    def test_failed_simulation_fails(self):
+        deck = "* undefined subcircuit\nX1 a 0 no_such_cell\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(trim.TrimError, "ngspice failed"):
+                trim.run_drv(Path(folder), deck)
+
     def test_drv_script_without_waveforms_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(trim.TrimError):

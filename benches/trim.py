@@ -333,7 +333,7 @@ def record(runs, chosen, samples, command, when, commit):
         picks = [worst(runs, pid, code, temp) for temp in TEMPERATURES]
         run, _ = min((pick for pick in picks if pick[0]), key=lambda pick: pick[0].guard(code))
         rows.append([CORNERS[pid], pid, code, f"{run.guard(code):.1f}", f"{run.temp:g} C, sample {run.sample}"])
-    lines += table(["Corner", "process_id", "Code", "Worst guard run at the code (mV)", "Where"], rows)
+    lines += table(["Corner", "process_id", "Code", "Worst guard at the code (mV)", "Where"], rows)
     lines += [
         "",
         "Guard of each code run",

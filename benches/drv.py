@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""Worst data retention voltage from the drv bench, and its guard below the rail level."""
+"""Worst data retention voltage from the drv bench, and its guard below the regulator's own level."""
 
 import argparse
 import math
@@ -16,8 +16,13 @@ CELLS = 16
 LEVEL_LOW = 0.3
 LEVEL_HIGH = 0.6
 
-# n-well supply tag and stored bit of every waveform file the bench writes
+# n-well supply tags, and the stored bit of every DRV waveform file the bench writes
+WELLS = ["108", "132"]
 RUNS = [("108", 1), ("108", 0), ("132", 1), ("132", 0)]
+
+# The level is read at the end of its pass and must have stopped moving by then.
+SETTLE_WINDOW = 20e-6
+SETTLE_LIMIT = 0.001
 
 
 class InputError(Exception):
@@ -28,8 +33,12 @@ def run_file(directory, well, bit):
     return os.path.join(directory, f"drv_nwell{well}_q{bit}.txt")
 
 
-def read_waveforms(path):
-    """Return the rail and, for each cell, its Q and QB samples."""
+def level_file(directory, well):
+    return os.path.join(directory, f"drv_level{well}.txt")
+
+
+def read_waveforms(path, with_time=False):
+    """Return the rail and, for each cell, its Q and QB samples (and the time, if asked)."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -40,7 +49,7 @@ def read_waveforms(path):
 
     names = [name.lower() for name in lines[0]]
     columns = {name: index for index, name in enumerate(names)}
-    wanted = ["v(vcell)"]
+    wanted = ["time", "v(vcell)"]
     for cell in range(CELLS):
         wanted += [f"v(x{cell}.q)", f"v(x{cell}.qb)"]
     missing = [name for name in wanted if name not in columns]
@@ -65,6 +74,8 @@ def read_waveforms(path):
         q = [row[columns[f"v(x{cell}.q)"]] for row in samples]
         qb = [row[columns[f"v(x{cell}.qb)"]] for row in samples]
         cells.append((q, qb))
+    if with_time:
+        return [row[columns["time"]] for row in samples], rail, cells
     return rail, cells
 
 
@@ -82,10 +93,12 @@ def cell_drv(rail, q, qb, bit):
     return min(rail)
 
 
-def worst_drv(directory):
-    """Worst DRV over every cell and run, with the run and cell that set it."""
+def worst_drv(directory, wells=WELLS):
+    """Worst DRV over every cell and run at the given n-well supplies, with the run and cell that set it."""
     worst = None
     for well, bit in RUNS:
+        if well not in wells:
+            continue
         path = run_file(directory, well, bit)
         rail, cells = read_waveforms(path)
         for cell, (q, qb) in enumerate(cells):
@@ -98,12 +111,33 @@ def worst_drv(directory):
     return worst
 
 
-def read_level(directory):
-    """Nominal rail level of the trim code, as the deck wrote it in drv.params."""
+def level_pass(directory, well):
+    """Drift of the rail over the end of a level pass, and the smallest margin Q - QB of its cells, which hold 1."""
+    path = level_file(directory, well)
+    time, rail, cells = read_waveforms(path, with_time=True)
+    if time[-1] - time[0] < SETTLE_WINDOW:
+        raise InputError(f"{path}: the pass is shorter than {SETTLE_WINDOW * 1e6:g} us")
+    start = max(index for index, when in enumerate(time) if when <= time[-1] - SETTLE_WINDOW)
+    drift = rail[-1] - rail[start]
+    if abs(drift) > SETTLE_LIMIT:
+        raise InputError(f"{path}: the rail still moves {drift * 1e3:.2f} mV over the last "
+                         f"{SETTLE_WINDOW * 1e6:g} us, so it has not settled on its level")
+    margin = min(min(high - low for high, low in zip(q, qb)) for q, qb in cells)
+    return drift, margin
+
+
+def read_levels(directory):
+    """Nominal level of the trim code and the sampled level at each n-well supply, from drv.params."""
+    keys = ["level_v"] + [f"level_{well}_v" for well in WELLS]
     try:
-        return measure.read_params(directory, "drv", ("level_v",))["level_v"]
+        values = measure.read_params(directory, "drv", keys)
     except measure.MeasureError as error:
         raise InputError(str(error)) from None
+    return values["level_v"], {well: values[f"level_{well}_v"] for well in WELLS}
+
+
+def volts(well):
+    return f"{well[0]}.{well[1:]}"
 
 
 def main(argv):
@@ -111,24 +145,38 @@ def main(argv):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder with the waveforms and drv.params (default: $SIGNOFF_DIR)")
     parser.add_argument("--level", type=float,
-                        help="rail level in volts, in place of level_v from drv.params")
+                        help="rail level in volts at both supplies, in place of the sampled levels from drv.params")
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
 
     try:
-        level = args.level if args.level is not None else read_level(args.dir)
-        if not LEVEL_LOW <= level <= LEVEL_HIGH:
-            raise InputError(f"rail level {level:g} V is outside {LEVEL_LOW:g} to {LEVEL_HIGH:g} V")
-        drv, well, bit, cell = worst_drv(args.dir)
+        if args.level is not None:
+            nominal, levels = None, {well: args.level for well in WELLS}
+        else:
+            nominal, levels = read_levels(args.dir)
+        for well, level in levels.items():
+            if not LEVEL_LOW <= level <= LEVEL_HIGH:
+                raise InputError(f"rail level {level:g} V at {volts(well)} V is outside {LEVEL_LOW:g} to {LEVEL_HIGH:g} V")
+        margin = min(level_pass(args.dir, well)[1] for well in WELLS)
+        worst = {well: worst_drv(args.dir, [well]) for well in WELLS}
     except InputError as error:
         print(f"drv.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"* worst cell x{cell} holding {bit}, n-well at {well[0]}.{well[1:]} V")
-    print(f"level_mv = {1000 * level:.1f}")
-    print(f"drv_mv = {1000 * drv:.1f}")
-    print(f"guard_mv = {1000 * (level - drv):.1f}")
+    guards = {well: levels[well] - worst[well][0] for well in WELLS}
+    tight = min(WELLS, key=lambda well: guards[well])
+    drv, well, bit, cell = worst[tight]
+    print(f"* smallest guard at {volts(well)} V, set by cell x{cell} holding {bit}")
+    if nominal is not None:
+        print(f"level_mv = {1000 * nominal:.1f}")
+    for well in WELLS:
+        print(f"level_{well}_mv = {1000 * levels[well]:.1f}")
+    for well in WELLS:
+        print(f"drv_{well}_mv = {1000 * worst[well][0]:.1f}")
+    print(f"drv_mv = {1000 * max(found[0] for found in worst.values()):.1f}")
+    print(f"margin_mv = {1000 * margin:.1f}")
+    print(f"guard_mv = {1000 * guards[tight]:.1f}")
     return 0
 
 

@@ -47,10 +47,34 @@ def write_run(directory, well, bit, losses=None):
     Path(drv.run_file(directory, well, bit)).write_text("\n".join(lines) + "\n")
 
 
-def write_set(directory, losses_by_run=None):
+def write_level(directory, well, level, settled=True, dip=None):
+    """A level pass: the rail falls 2 mV/us from 60 mV above its level, or 0.2 mV/us all along if
+    not settled, over 80 us; every cell holds 1 and follows the rail; dip gives one cell's lowest margin."""
+    names = ["time", "v(vcell)"] + [f"v(x{cell}.{node})" for cell in range(drv.CELLS) for node in ("q", "qb")]
+    lines = [" ".join(f"{name:>18}" for name in names)]
+    for step in range(81):
+        rail = max(level, level + 0.06 - 0.002 * step) if settled else level + 0.02 - 0.0002 * step
+        row = [step * 1e-6, rail]
+        for cell in range(drv.CELLS):
+            high = dip[1] if dip and cell == dip[0] and step == 40 else rail
+            row += [high, 0.0]
+        lines.append(" ".join(f"{value:18.10e}" for value in row))
+    Path(drv.level_file(directory, well)).write_text("\n".join(lines) + "\n")
+
+
+def params_text(level_108=0.4375, level_132=0.4375, nominal=0.4375, code=1):
+    return (f"level_v = {nominal}\ntrim_code = {code}\n"
+            f"level_108_v = {level_108}\nlevel_132_v = {level_132}\n")
+
+
+def write_set(directory, losses_by_run=None, levels=(0.4375, 0.4375), params=True):
     losses_by_run = losses_by_run or {}
     for well, bit in drv.RUNS:
         write_run(directory, well, bit, losses_by_run.get((well, bit)))
+    for well, level in zip(drv.WELLS, levels):
+        write_level(directory, well, level)
+    if params:
+        Path(directory, "drv.params").write_text(params_text(*levels))
 
 
 def run_script(*args):
@@ -115,30 +139,42 @@ class WorstOfUnequal(unittest.TestCase):
         self.check({("108", 1): {3: (0.30, 0.28)}, ("132", 0): {7: (0.26, 0.24)}}, 0.290, ("108", 1, 3))
 
 
-class Level(unittest.TestCase):
-    def guard(self, params):
-        # cell 5 holding 1 flips between 0.22 V and 0.20 V, so its DRV is 210 mV
+class SampledLevel(unittest.TestCase):
+    def guard(self, levels, losses=None):
         with tempfile.TemporaryDirectory() as directory:
-            write_set(directory, {("108", 1): {5: (0.22, 0.20)}})
-            Path(directory, "drv.params").write_text(params)
+            write_set(directory, losses, levels)
             result = run_script("--dir", directory)
             self.assertEqual(result.returncode, 0, result.stderr)
             return figures(result.stdout)
 
-    def test_level_from_params(self):
-        values = self.guard("level_v = 0.4375\ntrim_code = 1\n")
-        self.assertAlmostEqual(values["level_mv"], 437.5, delta=0.5)
-        self.assertAlmostEqual(values["guard_mv"], 227.5, delta=0.5)
+    def test_known_answer(self):
+        # cell 5 holding 1 at 1.08 V flips between 0.22 V and 0.20 V, so its DRV is 210 mV
+        values = self.guard((0.450, 0.470), {("108", 1): {5: (0.22, 0.20)}})
+        self.assertAlmostEqual(values["level_mv"], 437.5, delta=0.05)
+        self.assertAlmostEqual(values["level_108_mv"], 450.0, delta=0.05)
+        self.assertAlmostEqual(values["level_132_mv"], 470.0, delta=0.05)
+        self.assertAlmostEqual(values["drv_108_mv"], 210.0, delta=0.5)
+        self.assertAlmostEqual(values["guard_mv"], 240.0, delta=0.5)
 
-    def test_other_level_moves_the_guard(self):
-        values = self.guard("level_v = 0.4625\ntrim_code = 2\n")
-        self.assertAlmostEqual(values["guard_mv"], 252.5, delta=0.5)
+    def test_level_and_drv_of_the_same_supply_both_orders(self):
+        # DRV 250 mV at 1.08 V and 290 mV at 1.32 V: the guard pairs each with the level at its supply
+        losses = {("108", 1): {2: (0.26, 0.24)}, ("132", 0): {7: (0.30, 0.28)}}
+        self.assertAlmostEqual(self.guard((0.44, 0.50), losses)["guard_mv"], 190.0, delta=0.5)
+        self.assertAlmostEqual(self.guard((0.50, 0.44), losses)["guard_mv"], 150.0, delta=0.5)
+
+    def test_margin_of_the_level_pass(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory)
+            write_level(directory, "132", 0.4375, dip=(4, 0.2))
+            result = run_script("--dir", directory)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertAlmostEqual(figures(result.stdout)["margin_mv"], 200.0, delta=0.05)
 
 
 class BadParams(unittest.TestCase):
     def check_fails(self, params=None):
         with tempfile.TemporaryDirectory() as directory:
-            write_set(directory)
+            write_set(directory, params=False)
             if params is not None:
                 Path(directory, "drv.params").write_text(params)
             result = run_script("--dir", directory)
@@ -150,13 +186,19 @@ class BadParams(unittest.TestCase):
         self.check_fails()
 
     def test_params_without_level_fails(self):
-        self.check_fails("trim_code = 2\n")
+        self.check_fails("trim_code = 2\nlevel_108_v = 0.47\nlevel_132_v = 0.47\n")
+
+    def test_params_without_sampled_level_fails(self):
+        self.check_fails("level_v = 0.4625\ntrim_code = 2\nlevel_108_v = 0.47\n")
+
+    def test_garbled_sampled_level_fails(self):
+        self.check_fails("level_v = 0.4625\ntrim_code = 2\nlevel_108_v = 0.47\nlevel_132_v = 0.4 7\n")
 
     def test_garbled_params_fails(self):
         self.check_fails((CASES / "drv_params_garbled.txt").read_text())
 
     def test_level_out_of_range_fails(self):
-        self.check_fails("level_v = 4.625\ntrim_code = 2\n")
+        self.check_fails(params_text(0.47, 4.7))
 
 
 class BadInput(unittest.TestCase):
@@ -183,6 +225,22 @@ class BadInput(unittest.TestCase):
             path.write_text(path.read_text().replace("v(x15.qb)", "v(x15.qc)"))
             result = run_script("--dir", directory, "--level", "0.4375")
             self.assertNotEqual(result.returncode, 0)
+
+    def test_missing_level_file_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory)
+            Path(drv.level_file(directory, "108")).unlink()
+            result = run_script("--dir", directory)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("guard_mv", result.stdout)
+
+    def test_unsettled_level_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory)
+            write_level(directory, "132", 0.4375, settled=False)
+            result = run_script("--dir", directory)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("not settled", result.stderr)
 
     def test_no_folder_fails(self):
         self.assertNotEqual(run_script("--level", "0.4375").returncode, 0)

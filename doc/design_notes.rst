@@ -208,3 +208,102 @@ Slow runs at ss 1.32 V
    (``.ci/run`` of commit 3138704), with the same number of accepted time points. Newton needs about eight iterations a point there, against
    about four at tt, and a fifth of the points are rejected. Each run still stays well under the
    16 minutes that we allow one run, so this is not pursued further here.
+
+Regulator level and DRV guard
+-----------------------------
+
+Level offset from the mirror
+   With 0.15/0.13 um mirror devices the regulator's level moved with mismatch by a sigma of
+   18.3 mV at ff 100 C and 20.0 mV at ss 0 C, as much as a trim step, and most of it came from the
+   threshold mismatch of the mirror. The mirror is now 1.2/0.13 um and the pass device 4.8 um in
+   four fingers, so the pass-to-mirror ratio stays 4. The tail has 6 units instead of 3, to keep
+   the PG pole above the crossover against the larger gates on PG, and the input pair has twice
+   its fingers, so its current density and the tail headroom do not change. L stays at 0.13 um in
+   the mirror, because a longer L raises V_A and with it a loop gain that ff 100 C cannot take.
+
+   =============================================== ==================== ====================
+   Figure                                          0.15 um mirror,      1.2 um mirror,
+                                                   3-unit tail          6-unit tail
+   =============================================== ==================== ====================
+   Level sigma, 16 samples, ff 100 C, code 1       18.3 mV              8.2 mV
+   Level sigma, 16 samples, ss 0 C, code 2         20.0 mV              7.3 mV
+   Phase margin, five corners at 0 and 100 C       61.1 deg (ff 100 C)  69.3 deg (ff 100 C)
+   Lowest phase margin of 16 samples, ff 100 C     48.0 deg             61.3 deg
+   Level error, five corners at 0 and 100 C        -6.8 to +5.2 mV      -2.1 to +8.7 mV
+   Tail headroom, ss 0 C                           175 mV               177 mV
+   Sleep ratio, ff 1.32 V 100 C                    0.289                0.328
+   =============================================== ==================== ====================
+
+   The figures come from ``signoff sim signoff/rsram.toml stability`` (``--samples 16`` at ff
+   100 C and ss 0 C) on the trees of commits 61bb92f (before) and da40b86 (after), and from
+   ``signoff sim signoff/rsram.toml sleep_current --corner ff`` on da40b86. The sleep ratio before
+   is that of the ``.ci/run`` of commit 3138704. All of them are schematic.
+
+Level at light load
+   With the tail doubled, PG meets MIR near 120 nA of pass current instead of 60 nA. Where the rail
+   carries little current, PG sits close to VDDR, the mirror's output device leaves saturation and
+   the level rises. At sf 100 C (38 nA) the level error is +8.7 mV with 29.7 dB of loop gain,
+   against +1.6 mV and 38.4 dB before. A pass device of 2.4 um (ratio 2) keeps the balance near
+   60 nA: level error -5.4 to +3.9 mV over the five corners, phase margin 63.9 deg at ff 100 C and
+   57.2 deg at the lowest of 16 samples there (``signoff sim signoff/rsram.toml stability`` with
+   that pass device on the tree of commit da40b86, schematic). We kept the ratio of 4. The level
+   only errs upwards at light load, which costs no retention margin, and at ff 100 C, where the
+   array loads the rail most, the ratio of 4 gives the higher level and the larger phase margin.
+
+Stability operating point in the other state
+   At ff 100 C with code 3 the stability bench found a rail at 0.454 V with 27.8 uA of pass
+   current and a phase margin of -16 deg. Every cell held at 0 through its 1 MOhm hold on Q had
+   settled with Q high instead, pulled down to about 0.2 V by the hold, and each hold drew about
+   0.2 uA. At ff 0 C with code 2 the same bench was still in gmin stepping after 2.5 minutes. The
+   bench now holds both nodes of every cell and starts Newton from the nominal level
+   (``.nodeset`` on VCELL and FB). With a trial sizing, the nodeset alone still left one of 16
+   samples at ff 100 C at 64.5 uA, which the second hold cured, so we keep both. The two cases now
+   give 0.4892 V, 275.6 nA and 66.2 deg, and 0.4632 V, 25.6 nA and 80.2 deg. The row
+   ``regulator_pass_current`` fails the bench when the pass current leaves 10 to 400 nA: half the
+   sink at the bottom, and the array's sleep leakage at ff 100 C plus the sink (258 nA, and 302 nA
+   at the highest of 16 samples) with room above it. On the tree of commit 61bb92f it reads
+   27808 nA in the failing case. Figures from ``signoff sim signoff/rsram.toml stability --corner
+   ff --at temp=0,100 --at trim_code=0,1,2,3`` on the tree of commit da40b86, schematic.
+
+DRV guard against the nominal level
+   The drv bench subtracted the worst DRV from the nominal level of the trim code, while the
+   regulator's own level moves with mismatch by about a trim step. A drv run now holds the
+   regulator, the rail and the 16-cell column, and all of them draw their mismatch in the same
+   sample. Two level passes raise REG_EN with the rail 60 mV above the nominal level, at VDDR
+   1.08 and 1.32 V, so the sink brings the rail down onto the level, and read it after 80 us.
+   The four DRV passes then ramp the rail as before from a source that the deck attaches in those
+   passes alone. The guard at each supply is the level less the worst DRV at that supply.
+
+   signoff keeps a run's draws across ``alterparam`` and ``reset`` only while every pass has the
+   same devices in the same order. The ramp source is the only element that some passes lack, and
+   it draws nothing. In one run, the level read twice came out the same to the last printed digit, and so did the
+   waveforms of a DRV pass repeated after it. The regulator's bias node read the same in a level
+   pass and a DRV pass with the source placed ahead of the regulator.
+
+   ======== ===================== ===================== ============= ============
+   Corner   Level at 1.08 V       Level at 1.32 V       Worst guard   Sample
+   ======== ===================== ===================== ============= ============
+   ss 0 C   445.7 to 472.5 mV     445.6 to 472.5 mV     267.0 mV      3
+   ss 100 C 452.0 to 478.7 mV     451.6 to 478.4 mV     270.2 mV      21
+   ff 0 C   427.5 to 454.2 mV     427.4 to 454.2 mV     237.5 mV      14
+   ff 100 C 439.9 to 468.5 mV     445.8 to 476.9 mV     239.8 mV      3
+   ======== ===================== ===================== ============= ============
+
+   Every smallest guard falls at 1.32 V. The cells' smallest margin in the level passes was
+   427.3 mV (ff 0 C), and one run took 5.3 to 6.9 CPU-s of analysis at ss 0 C. Figures from
+   ``signoff sim signoff/rsram.toml drv``, 32 samples at each corner, on the tree of commit
+   e5acffb, schematic.
+
+Level at the column's load
+   The drv bench loads the rail with 16 cells instead of 256. At ff 100 C the rail's current then
+   falls to about 25 nA, far below the balance of the mirror, and the level sits well above its
+   value in the macro. A trial deck that added the rest of the array to the level passes, after
+   every device that draws, kept every DRV of the same samples to the last digit, and put the
+   level 22.5 to 36.8 mV lower at 1.32 V and 19.1 to 28.1 mV lower at 1.08 V in 25 samples at
+   ff 100 C. The smallest guard of those 25 was 212.5 mV, against 239.8 mV with the column alone.
+   The same comparison gave 13 mV with a 2.4 um pass device (ratio 2, on the tree of commit
+   da40b86) and 8 mV with the former sizing (commit 61bb92f with this bench). The trial is not
+   kept in the bench, because its level passes cost about 20 CPU-s each against 2, and 7 of 32
+   samples stopped with "timestep too small" on REG_EN within the first 100 ns. Figures from
+   ``signoff sim signoff/rsram.toml drv --corner ff --at temp=100``, 32 samples, with and without
+   ``--at array=1`` (the trial) on the tree of commit e5acffb, schematic.

@@ -239,6 +239,12 @@ Level offset from the mirror
    ``signoff sim signoff/rsram.toml sleep_current --corner ff`` on da40b86. The sleep ratio before
    is that of the ``.ci/run`` of commit 3138704. All of them are schematic.
 
+   The retention bench still reads back every bit with the new sizes. At 1.08 V with pattern 0 the
+   level error at wake is -3.5 mV at ff (-8.4 mV in the ``.ci/run`` of commit 3138704) and -0.2 mV
+   at ss, the overshoot at most 0.13 mV, and the rail holds within 20 mV for 149.2 us at ff and
+   58.3 us at ss (``signoff sim signoff/rsram.toml retention --corner ff`` and ``--corner ss``,
+   each ``--at vdd=1.08 --at pattern=0``, on the tree of commit 5f5919f, schematic).
+
 Level at light load
    With the tail doubled, PG meets MIR near 120 nA of pass current instead of 60 nA. Where the rail
    carries little current, PG sits close to VDDR, the mirror's output device leaves saturation and

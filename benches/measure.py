@@ -147,13 +147,13 @@ def stored_bit(schedule, row, column, held):
     return ((schedule.preload[row] >> column) & 1) ^ held
 
 
-def cell_margin(waves, schedule, held, cells, start, end):
+def cell_margin(waves, schedule, held, cells, start, end, node=pattern.cell_node):
     """Smallest signed margin (Q - QB) over the window, positive where a cell holds its preload."""
     worst = math.inf
     for row, column in cells:
         sign = 1 if stored_bit(schedule, row, column, held) else -1
-        q = waves.window(pattern.cell_node(row, column, "q"), start, end)[1]
-        qb = waves.window(pattern.cell_node(row, column, "qb"), start, end)[1]
+        q = waves.window(node(row, column, "q"), start, end)[1]
+        qb = waves.window(node(row, column, "qb"), start, end)[1]
         worst = min(worst, min(sign * (high - low) for high, low in zip(q, qb)))
     return worst
 
@@ -323,24 +323,54 @@ def releases(schedule):
     return found
 
 
+RESTORED = 0.030
+
+
+def rising_edges(waves, name, vdd, start=None, end=None):
+    return [when for when, sense in waves.crossings(name, vdd / 2, start, end) if sense > 0]
+
+
+def restore(waves, vdd, wake_edge, ready_edge):
+    """When VCELL last comes within RESTORED of VDDR for good, from the edge that turns the header on.
+
+    A rail that never left that band counts as restored at the wake edge. One still below it at the
+    edge that raises READY is taken at its next rise, so the margin to that edge turns negative."""
+    level = vdd - RESTORED
+    if waves.at("vcell", ready_edge) >= level:
+        rises = [when for when, sense in waves.crossings("vcell", level, wake_edge, ready_edge) if sense > 0]
+        return rises[-1] if rises else wake_edge
+    later = [when for when, sense in waves.crossings("vcell", level, ready_edge) if sense > 0]
+    if not later:
+        raise MeasureError(f"{waves.path}: VCELL never comes within {RESTORED * 1e3:.0f} mV of VDDR after the edge at {wake_edge:.4g} s")
+    return later[0]
+
+
 def wake_figures(folder, vdd):
     schedule = pattern.wake()
     waves = load(Path(folder) / "wake.dat")
     cycles = schedule.timed()
-    times = []
+    times, restores, margins = [], [], []
     for release in releases(schedule):
         fall = falling_edge(waves, "v(sleep)", vdd, release - pattern.RAMP, release + pattern.PERIOD)
-        rises = [when for when, sense in waves.crossings("v(ready)", vdd / 2, fall) if sense > 0]
+        rises = rising_edges(waves, "v(ready)", vdd, fall)
         if not rises:
             raise MeasureError(f"{waves.path}: READY never rises after the release at {fall:.4g} s")
         times.append(rises[0] - fall)
+        wake_edge = rising_edges(waves, "v(clk)", vdd, fall)
+        ready_edge = rising_edges(waves, "v(clk)", vdd, fall, rises[0])
+        if not wake_edge or not ready_edge:
+            raise MeasureError(f"{waves.path}: no clock edge between the release at {fall:.4g} s and READY")
+        restored = restore(waves, vdd, wake_edge[0], ready_edge[-1])
+        restores.append(restored - wake_edge[0])
+        margins.append(ready_edge[-1] - restored)
     first_reads = [index for index, cycle in enumerate(cycles) if cycle.reads and index and not cycles[index - 1].executes]
     if len(first_reads) != len(times):
         raise MeasureError(f"wake: {len(first_reads)} first reads for {len(times)} releases")
     first_errors = sum(word_errors(waves, cycles[index].edge + pattern.PERIOD - pattern.SAMPLE_BEFORE_EDGE,
                                    schedule.preload[cycles[index].addr], vdd) for index in first_reads)
     errors, _ = readback(schedule, waves, vdd)
-    return {"wake_ns": max(times) * 1e9, "first_read_errors": first_errors, "dout_errors": errors, "releases": len(times),
+    return {"wake_ns": max(times) * 1e9, "restore_ns": max(restores) * 1e9, "restore_margin_ns": min(margins) * 1e9,
+            "first_read_errors": first_errors, "dout_errors": errors, "releases": len(times),
             "margin_mv": cell_margin(waves, schedule, 0, pattern.PROBES, cycles[0].edge, schedule.stop) * 1e3,
             "cpu_s": cpu_seconds(folder)}
 
@@ -395,6 +425,44 @@ def sleep_current_figures(folder, vdd):
     }
 
 
+CURRENT_WINDOW = 5e-6
+
+
+def block_cell(row, column, node="q"):
+    """A cell node of the block benches, which place the array as XARRAY at their top level."""
+    return f"xarray.xr{row}c{column}.{node}"
+
+
+def discharge_figures(folder, vdd):
+    """Rail floor and VDDR current with DIS held high through a stopped clock, then released.
+
+    The stuck current is taken over the last CURRENT_WINDOW before DIS falls, and the settled one
+    over the last CURRENT_WINDOW of the run."""
+    params = read_params(folder, "discharge", ("level_v",))
+    waves = load(Path(folder) / "discharge.dat")
+    rise = rising_edges(waves, "dis", vdd)
+    if not rise:
+        raise MeasureError(f"{waves.path}: DIS never rises")
+    fall = falling_edge(waves, "dis", vdd, rise[0], waves.time[-1])
+    if fall - rise[0] <= CURRENT_WINDOW or waves.time[-1] - fall <= CURRENT_WINDOW:
+        raise MeasureError(f"{waves.path}: DIS is held {fall - rise[0]:.3g} s and released {waves.time[-1] - fall:.3g} s before the end, "
+                           f"too short for the current windows")
+    end = waves.time[-1]
+    rail_min = waves.extreme("vcell", rise[0], end, min)
+    stuck = waves.average("ivddr", fall - CURRENT_WINDOW, fall)
+    settled = waves.average("ivddr", end - CURRENT_WINDOW, end)
+    schedule = pattern.Schedule("discharge", preload={row: pattern.checkerboard(row) for row in range(pattern.ROWS)})
+    return {
+        "rail_min_v": rail_min,
+        "below_level_mv": (params["level_v"] - rail_min) * 1e3,
+        "ivddr_stuck_ua": stuck * 1e6,
+        "ivddr_settled_ua": settled * 1e6,
+        "stuck_excess_na": (stuck - settled) * 1e9,
+        "margin_mv": cell_margin(waves, schedule, 0, pattern.PROBES, waves.time[0], end, block_cell) * 1e3,
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
 def active_power_figures(folder, vdd):
     schedule = pattern.active_power()
     waves = load(Path(folder) / "active_power.dat")
@@ -443,7 +511,7 @@ def stability_figures(folder, vdd):
 
 FIGURES = {"stability": stability_figures, "function": function_figures, "retention": retention_figures, "retention_low": retention_low_figures,
            "wake": wake_figures, "read_access": read_access_figures, "sleep_current": sleep_current_figures,
-           "active_power": active_power_figures}
+           "active_power": active_power_figures, "discharge": discharge_figures}
 
 
 def main(argv=None):

@@ -1,20 +1,43 @@
-* rs_rail: cell rail header, discharge clamp and decap
+* rs_rail: cell rail header, self-timed discharge clamp and decap
 .subckt rs_rail HDR_OFF DIS VDDR VCELL VSS
 
 * interlock, header gate = HDR_OFF or DIS
-XOP1 OM  HDR_OFF VDDR VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XOP2 NOR DIS     OM   VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XON1 NOR HDR_OFF VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XON2 NOR DIS     VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XOP1 OM  HDR_OFF VDDR VDDR sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XOP2 NOR DIS     OM   VDDR sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XON1 NOR HDR_OFF VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XON2 NOR DIS     VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XGP  HG  NOR     VDDR VDDR sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XGN  HG  NOR     VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ opens the header in about 0.3 ns
+XGN  HG  NOR     VSS  VSS  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.1 pF of header gate falls in about 0.3 ns at ss 0 C
 
 * header
-XHDR VCELL HG VDDR VDDR sg13_lv_pmos w=24u l=0.3u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27.0u $ L=0.3 gives the least off-leakage for its conductance, 18 nA at ff 100 C against the 20 nA sink
+XHDR VCELL HG VDDR VDDR sg13_lv_pmos w=40u l=0.3u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ restores the rail to VDDR - 30 mV within 8 ns of turning on at ss 1.08 V 0 C
+
+* discharge timer
+* The switch must not stay on while a stopped clock holds DIS high, because the clamp is no floor
+* (about 10 uA at the level at ff 100 C). DD charges through the resistor while DIS is high and
+* ends the pulse, and it resets as soon as DIS falls.
+XDIP DISB DIS  VDDR VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDIN DISB DIS  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTP  RT   DISB VDDR VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTR  RT   DD   VSS  rhigh w=0.5u l=32u $ about 95 kOhm, its falling TC shortens the pulse when hot like the clamp's
+XTN  DD   DISB VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTC  DD   VSS  cap_cmim w=25.8u l=25.8u $ about 1 pF, a pulse of 26 ns at ff 100 C to 140 ns at ss 0 C, at most 52 ns at ff with wcs R and C
+
+* DD is sensed near the NMOS threshold, so the pulse is shorter where the clamp is faster
+XSP  DT   DD   VDDR VDDR sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSN  DT   DD   VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* switch gate = DIS and DT
+XAP1 GB   DIS  VDDR VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAP2 GB   DT   VDDR VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAN1 GB   DIS  AM   VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAN2 AM   DT   VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XWP  GS   GB   VDDR VDDR sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XWN  GS   GB   VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * discharge, clamp above the switch
-XCL  VCELL VCELL DM VSS sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ ff 100 C at 1.08 V still ends near 0.47 V after 40 ns, above every level it is trimmed to there
-XDS  DM    DIS   VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ well above the clamp, so the clamp alone sets the end point
+XCL  VCELL VCELL DM VSS sg13_lv_nmos w=2.2u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u $ ff 100 C at 1.08 V crosses the level about 53 ns after DIS rises, later than any pulse ends there
+XDS  DM    GS    VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ well above the clamp, so the clamp alone sets the end point
 
 * decap, about 10 pF
 XC0 VCELL VSS cap_cmim w=41u l=41u

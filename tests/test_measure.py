@@ -551,6 +551,8 @@ class Wake(unittest.TestCase):
         self.schedule = pattern.wake()
         self.cycles = self.schedule.timed()
         self.releases = measure.releases(self.schedule)
+        # the edge after each release turns the header on
+        self.wake_edges = [next(cycle.edge for cycle in self.cycles if cycle.edge > release) for release in self.releases]
         self.times = timeline([(0, 300e-9, 0.1e-9), (0, self.schedule.stop, 0.1e-6),
                                (self.cycles[-5].edge - 20e-9, self.schedule.stop, 0.1e-9)])
         self.folder = tempfile.TemporaryDirectory()
@@ -559,9 +561,23 @@ class Wake(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def write(self, delays, override=None, margins=None, ready=True):
+    def rail(self, restores):
+        """VCELL at LEVEL from a nanosecond after each sleep entry, crossing VDD - 30 mV restore after its wake edge."""
+        entries = [cycle.edge for last, cycle in zip(self.cycles, self.cycles[1:]) if cycle.sleep and not last.sleep]
+        corners = [(0.0, VDD)]
+        for entry, wake_edge, restore in zip(entries, self.wake_edges, restores):
+            if restore is None:
+                continue
+            corners += [(entry + 1e-9, VDD), (entry + 2e-9, LEVEL), (wake_edge + 0.5e-9, LEVEL),
+                        (wake_edge + restore - 1e-9, VDD - 0.06), (wake_edge + restore + 1e-9, VDD)]
+        return corners
+
+    def write(self, delays, override=None, margins=None, ready=True, restores=None, rail=None):
+        restores = restores or [6e-9] * 4
         columns = {"time": self.times} | dout_columns(self.schedule, self.times, override=override)
         columns["v(sleep)"] = ramp(self.times, [(when - 25e-12, level) for when, level in self.schedule.levels("SLEEP")])
+        columns["v(clk)"] = ramp(self.times, [(when - 25e-12, level) for when, level in self.schedule.clock_levels()])
+        columns["vcell"] = linear(self.times, rail or self.rail(restores))
         # READY falls a nanosecond after the edge that samples SLEEP and rises delay after the release
         entries = [cycle.edge + 1e-9 for last, cycle in zip(self.cycles, self.cycles[1:]) if cycle.sleep and not last.sleep]
         changes = [(0, 1)]
@@ -591,6 +607,41 @@ class Wake(unittest.TestCase):
                 self.assertAlmostEqual(figures["margin_mv"], 1200, delta=1e-6)
                 self.assertEqual(figures["cpu_s"], 455.0)
 
+    def test_known_restore_and_margin(self):
+        # READY rises 20.2 ns after each release, half a nanosecond after the second edge
+        figures = self.write([20.2e-9] * 4, restores=[7e-9, 5e-9, 6e-9, 4e-9])
+        self.assertAlmostEqual(figures["restore_ns"], 7.0, delta=0.01)
+        self.assertAlmostEqual(figures["restore_margin_ns"], 3.0, delta=0.01)
+
+    def test_worst_restore_in_either_order(self):
+        for restores in ([7.5e-9, 4e-9, 5e-9, 4e-9], [4e-9, 5e-9, 4e-9, 7.5e-9]):
+            with self.subTest(restores=restores):
+                figures = self.write([20.2e-9] * 4, restores=restores)
+                self.assertAlmostEqual(figures["restore_ns"], 7.5, delta=0.01)
+                self.assertAlmostEqual(figures["restore_margin_ns"], 2.5, delta=0.01)
+
+    def test_margin_to_the_edge_that_raises_ready(self):
+        # READY one cycle later on the last release leaves that rail a cycle more
+        figures = self.write([20.2e-9, 20.2e-9, 20.2e-9, 30.2e-9], restores=[6e-9, 6e-9, 6e-9, 11e-9])
+        self.assertAlmostEqual(figures["restore_ns"], 11.0, delta=0.01)
+        self.assertAlmostEqual(figures["restore_margin_ns"], 4.0, delta=0.01)
+
+    def test_rail_restored_after_ready_is_negative(self):
+        figures = self.write([20.2e-9] * 4, restores=[6e-9, 12.5e-9, 6e-9, 6e-9])
+        self.assertAlmostEqual(figures["restore_ns"], 12.5, delta=0.01)
+        self.assertAlmostEqual(figures["restore_margin_ns"], -2.5, delta=0.01)
+
+    def test_rail_that_never_left(self):
+        figures = self.write([20.2e-9] * 4, restores=[None, None, 5e-9, None])
+        self.assertAlmostEqual(figures["restore_ns"], 5.0, delta=0.01)
+        self.assertAlmostEqual(figures["restore_margin_ns"], 5.0, delta=0.01)
+
+    def test_rail_that_never_restores_fails(self):
+        entry = self.cycles[-7].edge
+        stuck = [(0.0, VDD), (entry, VDD), (entry + 1e-9, LEVEL), (self.schedule.stop, VDD - 0.04)]
+        with self.assertRaises(measure.MeasureError):
+            self.write([20.2e-9] * 4, rail=stuck)
+
     def test_write_taken_before_ready(self):
         first_read = self.cycles[11]
         self.assertTrue(first_read.reads and not self.cycles[10].executes)
@@ -614,10 +665,112 @@ class Wake(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             self.write([15e-9] * 4, ready=False)
 
-    def test_missing_log_fails(self):
+    def test_missing_inputs_fail(self):
         Path(self.folder.name, "run.log").unlink()
         with self.assertRaises(measure.MeasureError):
             self.write([15e-9] * 4)
+        write_log(self.folder.name, 455.0)
+        self.write([15e-9] * 4)
+        path = Path(self.folder.name) / "wake.dat"
+        lines = path.read_text().split("\n")
+        names = lines[0].split()
+        keep = [index for index, name in enumerate(names) if name not in ("vcell", "xdut.vcell")]
+        path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines if line.strip()) + "\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.wake_figures(self.folder.name, VDD)
+
+
+class Discharge(unittest.TestCase):
+    RISE, RELEASE, STOP = 40.3e-9, 20.0403e-6, 30.0403e-6
+
+    def setUp(self):
+        self.schedule = pattern.Schedule("discharge", preload={row: pattern.checkerboard(row) for row in range(16)})
+        self.folder = tempfile.TemporaryDirectory()
+        write_params(self.folder.name, "discharge", level_v=LEVEL)
+        write_log(self.folder.name, 14.5)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def rail(self, low=LEVEL - 0.008, at=5e-6, final=LEVEL - 0.002):
+        """VCELL down from VDD to 0.47 V in 40 ns, to low at at, and on to final a microsecond later."""
+        return [(0.0, VDD), (self.RISE, VDD), (self.RISE + 40e-9, 0.47), (at, low), (at + 1e-6, final), (self.STOP, final)]
+
+    def write(self, rail=None, stuck=0.39e-6, settled=0.38e-6, margins=None, dis=True, release=True):
+        rail = rail or self.rail()
+        corners = [time for time, _ in rail] + [time for track in (margins or {}).values() for time, _ in track]
+        times = timeline([(0, 1e-6, 1e-9), (0, self.STOP, 0.1e-6), (self.RELEASE - 0.1e-6, self.RELEASE + 0.1e-6, 1e-9)], corners)
+        changes = [(0.0, 0)] + ([(self.RISE, 1)] if dis else []) + ([(self.RELEASE, 0)] if dis and release else [])
+        # about a microamp more while the clamp pulls the rail down
+        current = [(0.0, 1.2e-6), (self.RISE, 1.2e-6), (self.RISE + 1e-9, 1e-6), (1e-6, stuck), (self.RELEASE, stuck),
+                   (self.RELEASE + 1e-6, settled), (self.STOP, settled)]
+        columns = {"time": times, "vcell": linear(times, rail), "dis": ramp(times, changes), "ivddr": linear(times, current)}
+        for name, values in cell_columns(self.schedule, times, 0, pattern.PROBES, margins).items():
+            columns[name.replace("xdut.", "")] = values
+        write_all(Path(self.folder.name) / "discharge.dat", columns)
+        return measure.discharge_figures(self.folder.name, VDD)
+
+    def test_known_figures(self):
+        figures = self.write()
+        self.assertAlmostEqual(figures["rail_min_v"], LEVEL - 0.008, delta=1e-9)
+        self.assertAlmostEqual(figures["below_level_mv"], 8.0, delta=1e-6)
+        self.assertAlmostEqual(figures["ivddr_stuck_ua"], 0.39, delta=1e-6)
+        self.assertAlmostEqual(figures["ivddr_settled_ua"], 0.38, delta=1e-6)
+        self.assertAlmostEqual(figures["stuck_excess_na"], 10.0, delta=1e-6)
+        self.assertAlmostEqual(figures["margin_mv"], 1200, delta=1e-6)
+        self.assertEqual(figures["cpu_s"], 14.5)
+
+    def test_rail_above_level_and_a_lower_stuck_current_are_negative(self):
+        figures = self.write(rail=self.rail(low=LEVEL + 0.030, final=LEVEL + 0.020), stuck=0.040e-6, settled=0.045e-6)
+        self.assertAlmostEqual(figures["below_level_mv"], -20.0, delta=1e-6)
+        self.assertAlmostEqual(figures["stuck_excess_na"], -5.0, delta=1e-6)
+
+    def test_current_through_a_clamp_left_on(self):
+        figures = self.write(rail=self.rail(low=0.304), stuck=13.2e-6, settled=0.36e-6)
+        self.assertAlmostEqual(figures["below_level_mv"], 133.5, delta=1e-6)
+        self.assertAlmostEqual(figures["stuck_excess_na"], 12840, delta=1e-3)
+
+    def test_lowest_rail_while_stuck_or_after_release(self):
+        for at, low in ((3e-6, 0.420), (24e-6, 0.425)):
+            with self.subTest(at=at):
+                others = [(0.0, VDD), (self.RISE, VDD), (self.RISE + 40e-9, 0.47), (1e-6, LEVEL), (2e-6, LEVEL - 0.004),
+                          (22e-6, LEVEL - 0.004), (self.STOP, LEVEL)]
+                rail = sorted([point for point in others if abs(point[0] - at) > 1.5e-6] + [(at, low)])
+                self.assertAlmostEqual(self.write(rail=rail)["rail_min_v"], low, delta=1e-9)
+
+    def test_margin_of_the_worst_probe(self):
+        first, last = pattern.PROBES[0], pattern.PROBES[-1]
+        for worse, better in ((first, last), (last, first)):
+            with self.subTest(worse=worse):
+                figures = self.write(margins={worse: dip(0.38, 10e-6, 2e-6), better: dip(0.52, 25e-6, 2e-6)})
+                self.assertAlmostEqual(figures["margin_mv"], 380, delta=1e-6)
+        self.assertAlmostEqual(self.write(margins={(3, 3): flip(8e-6)})["margin_mv"], -800, delta=1e-6)
+
+    def test_missing_or_garbled_inputs_fail(self):
+        folder = Path(self.folder.name)
+        breakages = {
+            "no parameters": lambda: (folder / "discharge.params").unlink(),
+            "no level": lambda: write_params(self.folder.name, "discharge", t_release=2e-5),
+            "garbled level": lambda: (folder / "discharge.params").write_text("level_v = $&level\n"),
+            "no log": lambda: (folder / "run.log").unlink(),
+        }
+        for name, damage in breakages.items():
+            with self.subTest(name):
+                write_params(self.folder.name, "discharge", level_v=LEVEL)
+                write_log(self.folder.name, 14.5)
+                damage()
+                with self.assertRaises(measure.MeasureError):
+                    self.write()
+        write_params(self.folder.name, "discharge", level_v=LEVEL)
+        write_log(self.folder.name, 14.5)
+        for name, keywords in (("DIS never high", {"dis": False}), ("DIS never released", {"release": False})):
+            with self.subTest(name):
+                with self.assertRaises(measure.MeasureError):
+                    self.write(**keywords)
+        self.write()
+        (folder / "discharge.dat").unlink()
+        with self.assertRaises(measure.MeasureError):
+            measure.discharge_figures(self.folder.name, VDD)
 
 
 class ReadAccess(unittest.TestCase):

@@ -119,8 +119,8 @@ meas tran t_floor when v(vcell)=$&floor_v fall=last from=$&t_retain to=$&t_wake
 meas tran rail_rebound_v max v(vcell) from=$&t_floor to=$&t_wake
 let overshoot_mv = (rail_rebound_v - rail_end_v)*1000
 
-* wake, from HDR_OFF falling to the rail within 20 mV of VDDR
-let restored_v = vdd - 0.02
+* wake, from HDR_OFF falling to the rail within 30 mV of VDDR, where READY may rise
+let restored_v = vdd - 0.03
 let header_on_v = vdd/2
 meas tran t_restored when v(vcell)=$&restored_v rise=1 td=$&t_wake
 meas tran t_header_on when v(hdr_off)=$&header_on_v fall=1 td=$&t_wake

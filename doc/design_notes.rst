@@ -208,3 +208,109 @@ Slow runs at ss 1.32 V
    (``.ci/run`` of commit 3138704), with the same number of accepted time points. Newton needs about eight iterations a point there, against
    about four at tt, and a fifth of the points are rejected. Each run still stays well under the
    16 minutes that we allow one run, so this is not pursued further here.
+
+Rail restore and a stopped clock
+--------------------------------
+
+The figures in this section come from schematic simulation of the rail, regulator and array (or the
+whole macro where a macro bench is named) on the tree of the commit that added this section.
+
+READY before the rail was restored
+   READY rises at the clock edge after the one that turns the header on, and the 24 um header took
+   10.3 ns from HDR_OFF at ss 1.08 V 0 C to bring VCELL within 30 mV of VDDR (rail block bench), so
+   READY rose on a rail that was still short. A second WAKE cycle is not an option, because SLEEP
+   falling just after an edge would then take wake past 30 ns. The header is now 40 um at L = 0.3
+   um, and its gate pull-down is 2 um. From HDR_OFF falling, the rail block bench now restores in
+   6.4 ns at ss (``signoff sim signoff/rsram.toml rail --corner ss``). The wake bench takes the
+   restore from the edge that turns the header on to the edge that raises READY, worst over its four
+   releases:
+
+   ====== ============== ====================== =========
+   Corner Restore (ns)   Margin to READY's edge Wake (ns)
+   ====== ============== ====================== =========
+   ss     6.82           3.18                   19.99
+   fs     6.75           3.25                   19.93
+   tt     5.24           4.76                   19.89
+   sf     5.14           4.86                   19.93
+   ff     4.35           5.65                   19.84
+   ====== ============== ====================== =========
+
+   Each line is ``signoff sim signoff/rsram.toml wake --corner X``, whole macro. Every run read the
+   first word after READY without error.
+
+Header leakage budget
+   The header must leak less than the array's sleep current plus the 20 nA sink, or the pass device
+   cuts off and the rail floats up. The note "Header restore against its leakage" held it under the
+   sink alone. The header block
+   bench (``benches/blocks/header.sp``) holds the rail and the array at the level on separate
+   sources and reads the header's drain current and the array's current. The budget binds at sf
+   100 C, where the fast PMOS header leaks while the slow NMOS array draws little:
+
+   ====== ====== ====== ================ =============== ============
+   Corner Temp   VDDR   Header (nA)      Array (nA)      Ratio
+   ====== ====== ====== ================ =============== ============
+   sf     100 C  1.32 V 14.9             13.1            0.45
+   sf     100 C  1.08 V 14.6             23.0            0.34
+   tt     100 C  1.32 V 7.8              30.8            0.15
+   ff     100 C  1.32 V 28.4             235             0.11
+   ss     100 C  1.32 V 2.07             -1.40           0.11
+   ====== ====== ====== ================ =============== ============
+
+   The ratio is the header current over the array current plus 20 nA. A negative array current
+   means that the array feeds the rail. The ratio stays below 0.011 at every corner at 0 C and at
+   tt 27 C. Each line is
+   ``signoff sim signoff/rsram.toml header --corner X --at temp=0,100 --at vdd=1.08,1.32``.
+
+Discharge left on by a stopped clock
+   An integrator's clock gate may stop the clock in DISCHARGE, which holds DIS high. The clamp is no
+   floor, since it still carries about 10 uA at the level at ff 100 C. With DIS held high for
+   20 us the rail fell to 0.292 V at ff 1.08 V and 0.320 V at fs 1.08 V, and 13.2 uA and 12.5 uA
+   flowed from VDDR through the pass device and the clamp (``benches/discharge.sp`` on the 24 um
+   rail). Even ss and sf at 1.32 V fell 25 and 53 mV below their level and drew 0.93 and 1.89 uA.
+
+   The switch now takes its gate from a timer inside rs_rail. While DIS is high, 1 pF charges
+   through about 95 kOhm of rhigh, and an inverter with a weak PMOS load ends the pulse once that
+   node passes about an NMOS threshold. The timer resets as soon as DIS falls. The sense trips
+   early where the NMOS is fast, and rhigh falls with temperature, so the pulse is shortest where
+   the clamp is fastest: 26 ns at ff 100 C 1.08 V, 40 ns at fs 100 C and 83 ns at ss 0 C 1.32 V. A
+   running clock still ends the discharge at 40 ns wherever the timer is longer. At ff the
+   retention bench now ends DISCHARGE at 0.539 V instead of 0.479 V and still holds 147 us of its
+   150 us hold within the band (``signoff sim signoff/rsram.toml retention --corner ff --at vdd=1.08
+   --at pattern=0``, whole macro). At ss 1.32 V, the slowest settle, the discharge still ends on the
+   clock at 0.656 V and the settled hold is 54.9 us, as before (the same command with ``--corner ss
+   --at vdd=1.32``). Both runs read back every bit, with cell margins of 429 and 461 mV.
+
+   The kit's resistor and capacitor corners move the pulse whatever the MOS corner, and the sign-off
+   corners pair ff only with the fast ones. We therefore reran the discharge deck of ff and fs at
+   1.08 V with ``res_wcs`` and ``cap_wcs`` swapped in (the run folder's ``run.sp`` in ngspice). At ff
+   the pulse grows to 51.5 ns and the rail ends it at 0.466 V, 29 mV above its level, and at fs to
+   53.4 ns, ending at 0.489 V against 0.4625 V. With ``res_bcs`` and ``cap_bcs`` at ss and sf 1.32 V
+   the pulse is still 42 and 41 ns, so a running clock sets the discharge there too.
+
+   With DIS held high for 20 us and then released, the discharge bench gives at every corner:
+
+   ====== ====== ============ =================== ==================== ===========
+   Corner VDDR   Lowest rail  Below its level     Stuck over settled   Cell margin
+   ====== ====== ============ =================== ==================== ===========
+   ff     1.08 V 0.429 V      8.4 mV              -8.4 nA              429 mV
+   ff     1.32 V 0.431 V      6.9 mV              -10.2 nA             430 mV
+   fs     1.08 V 0.462 V      0.3 mV              -1.5 nA              462 mV
+   fs     1.32 V 0.463 V      -0.2 mV             -1.7 nA              463 mV
+   tt     1.08 V 0.464 V      -26.8 mV            0.3 nA               464 mV
+   tt     1.32 V 0.484 V      -46.6 mV            0.3 nA               484 mV
+   ss     1.08 V 0.500 V      -37.1 mV            0.5 nA               500 mV
+   ss     1.32 V 0.515 V      -52.2 mV            0.5 nA               515 mV
+   sf     1.08 V 0.489 V      -26.3 mV            0.3 nA               489 mV
+   sf     1.32 V 0.507 V      -44.4 mV            0.4 nA               507 mV
+   ====== ====== ============ =================== ==================== ===========
+
+   Each line is ``signoff sim signoff/rsram.toml discharge --corner X --at vdd=1.08,1.32``. The
+   rail's lowest point at ff is the regulator's own level, about 8 mV low there, and no corner
+   undershoots it. At the slow corners the rail is still settling from above when the run ends.
+
+   A clamp that is a true floor would have to pass under about 20 nA at the level at ff 100 C,
+   nearly three decades less than now, or roughly a quarter of a volt more threshold. With the
+   clamp's threshold moving about 0.2 V between ff 100 C and ss 0 C, it would leave the slow
+   corners far above their level after any discharge, so we timed the pulse instead. A discharge
+   that ends on the regulator's own comparison with VREF would not depend on a timer at all, but it
+   needs a change in rs_reg.

@@ -2,8 +2,8 @@
 .subckt rs_rail HDR_OFF DIS VDDR VCELL VSS
 
 * interlock, header gate = HDR_OFF or DIS
-XOP1 OM  HDR_OFF VDDR VDDR sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XOP2 NOR DIS     OM   VDDR sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XOP1 OM  HDR_OFF VDDR VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOP2 NOR DIS     OM   VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XON1 NOR HDR_OFF VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XON2 NOR DIS     VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XGP  HG  NOR     VDDR VDDR sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -32,7 +32,7 @@ XAP1 GB   DIS  VDDR VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XAP2 GB   DT   VDDR VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAN1 GB   DIS  AM   VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XAN2 AM   DT   VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWP  GS   GB   VDDR VDDR sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XWP  GS   GB   VDDR VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ off through the whole sleep, so kept small for its leakage
 XWN  GS   GB   VSS  VSS  sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * discharge, clamp above the switch

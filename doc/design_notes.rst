@@ -221,14 +221,14 @@ READY before the rail was restored
    READY rose on a rail that was still short. A second WAKE cycle is not an option, because SLEEP
    falling just after an edge would then take wake past 30 ns. The header is now 40 um at L = 0.3
    um, and its gate pull-down is 2 um. From HDR_OFF falling, the rail block bench now restores in
-   6.4 ns at ss (``signoff sim signoff/rsram.toml rail --corner ss``). The wake bench takes the
+   6.5 ns at ss (``signoff sim signoff/rsram.toml rail --corner ss``). The wake bench takes the
    restore from the edge that turns the header on to the edge that raises READY, worst over its four
    releases:
 
    ====== ============== ====================== =========
    Corner Restore (ns)   Margin to READY's edge Wake (ns)
    ====== ============== ====================== =========
-   ss     6.82           3.18                   19.99
+   ss     6.90           3.10                   19.99
    fs     6.75           3.25                   19.93
    tt     5.24           4.76                   19.89
    sf     5.14           4.86                   19.93
@@ -236,7 +236,9 @@ READY before the rail was restored
    ====== ============== ====================== =========
 
    Each line is ``signoff sim signoff/rsram.toml wake --corner X``, whole macro. Every run read the
-   first word after READY without error.
+   first word after READY without error. The fs, tt, sf and ff lines were run before the switch-gate
+   driver and the interlock pull-ups were made smaller (see "Timer leakage in sleep"), which added
+   0.08 ns to the restore at ss.
 
 Header leakage budget
    The header must leak less than the array's sleep current plus the 20 nA sink, or the pass device
@@ -283,8 +285,8 @@ Discharge left on by a stopped clock
    The kit's resistor and capacitor corners move the pulse whatever the MOS corner, and the sign-off
    corners pair ff only with the fast ones. We therefore reran the discharge deck of ff and fs at
    1.08 V with ``res_wcs`` and ``cap_wcs`` swapped in (the run folder's ``run.sp`` in ngspice). At ff
-   the pulse grows to 51.5 ns and the rail ends it at 0.466 V, 29 mV above its level, and at fs to
-   53.4 ns, ending at 0.489 V against 0.4625 V. With ``res_bcs`` and ``cap_bcs`` at ss and sf 1.32 V
+   the pulse grows to 51.4 ns and the rail ends it at 0.467 V, 30 mV above its level, and at fs to
+   53.2 ns, ending at 0.490 V against 0.4625 V. With ``res_bcs`` and ``cap_bcs`` at ss and sf 1.32 V
    the pulse is still 42 and 41 ns, so a running clock sets the discharge there too.
 
    With DIS held high for 20 us and then released, the discharge bench gives at every corner:
@@ -292,16 +294,16 @@ Discharge left on by a stopped clock
    ====== ====== ============ =================== ==================== ===========
    Corner VDDR   Lowest rail  Below its level     Stuck over settled   Cell margin
    ====== ====== ============ =================== ==================== ===========
-   ff     1.08 V 0.429 V      8.4 mV              -8.4 nA              429 mV
-   ff     1.32 V 0.431 V      6.9 mV              -10.2 nA             430 mV
-   fs     1.08 V 0.462 V      0.3 mV              -1.5 nA              462 mV
-   fs     1.32 V 0.463 V      -0.2 mV             -1.7 nA              463 mV
-   tt     1.08 V 0.464 V      -26.8 mV            0.3 nA               464 mV
-   tt     1.32 V 0.484 V      -46.6 mV            0.3 nA               484 mV
-   ss     1.08 V 0.500 V      -37.1 mV            0.5 nA               500 mV
-   ss     1.32 V 0.515 V      -52.2 mV            0.5 nA               515 mV
-   sf     1.08 V 0.489 V      -26.3 mV            0.3 nA               489 mV
-   sf     1.32 V 0.507 V      -44.4 mV            0.4 nA               507 mV
+   ff     1.08 V 0.429 V      8.4 mV              -5.9 nA              429 mV
+   ff     1.32 V 0.431 V      6.9 mV              -7.1 nA              431 mV
+   fs     1.08 V 0.462 V      0.3 mV              -1.3 nA              462 mV
+   fs     1.32 V 0.463 V      -0.2 mV             -1.6 nA              463 mV
+   tt     1.08 V 0.465 V      -27.1 mV            0.2 nA               465 mV
+   tt     1.32 V 0.484 V      -46.8 mV            0.3 nA               484 mV
+   ss     1.08 V 0.500 V      -37.3 mV            0.5 nA               500 mV
+   ss     1.32 V 0.515 V      -52.3 mV            0.5 nA               515 mV
+   sf     1.08 V 0.489 V      -26.5 mV            0.3 nA               489 mV
+   sf     1.32 V 0.507 V      -44.5 mV            0.4 nA               507 mV
    ====== ====== ============ =================== ==================== ===========
 
    Each line is ``signoff sim signoff/rsram.toml discharge --corner X --at vdd=1.08,1.32``. The
@@ -314,3 +316,11 @@ Discharge left on by a stopped clock
    corners far above their level after any discharge, so we timed the pulse instead. A discharge
    that ends on the regulator's own comparison with VREF would not depend on a timer at all, but it
    needs a change in rs_reg.
+
+Timer leakage in sleep
+   The first cut of the timer and interlock raised the sleep current at ff 1.32 V 100 C from 0.347
+   to 0.390 uA (sleep ratio 0.315), because a 3 um PMOS driving the switch gate and 2 um interlock
+   pull-ups sit off across the full supply through the whole sleep. At 1 um each the sleep current is
+   0.374 uA and the ratio 0.305 (``signoff sim signoff/rsram.toml sleep_current --corner ff``, whole
+   macro). The header's own leakage does not add to it, since the regulator's pass device carries that
+   much less.

@@ -276,10 +276,10 @@ Discharge left on by a stopped clock
    early where the NMOS is fast, and rhigh falls with temperature, so the pulse is shortest where
    the clamp is fastest: 26 ns at ff 100 C 1.08 V, 40 ns at fs 100 C and 83 ns at ss 0 C 1.32 V. A
    running clock still ends the discharge at 40 ns wherever the timer is longer. At ff the
-   retention bench now ends DISCHARGE at 0.539 V instead of 0.479 V and still holds 147 us of its
+   retention bench now ends DISCHARGE at 0.540 V instead of 0.479 V and still holds 147 us of its
    150 us hold within the band (``signoff sim signoff/rsram.toml retention --corner ff --at vdd=1.08
    --at pattern=0``, whole macro). At ss 1.32 V, the slowest settle, the discharge still ends on the
-   clock at 0.656 V and the settled hold is 54.9 us, as before (the same command with ``--corner ss
+   clock at 0.656 V and the settled hold is 54.8 us, as before (the same command with ``--corner ss
    --at vdd=1.32``). Both runs read back every bit, with cell margins of 429 and 461 mV.
 
    The kit's resistor and capacitor corners move the pulse whatever the MOS corner, and the sign-off

@@ -20,9 +20,12 @@ LEVEL_HIGH = 0.6
 WELLS = ["108", "132"]
 RUNS = [("108", 1), ("108", 0), ("132", 1), ("132", 0)]
 
-# The level is read at the end of its pass and must have stopped moving by then.
-SETTLE_WINDOW = 20e-6
-SETTLE_LIMIT = 0.001
+# The level is read at the end of its pass and must have stopped moving by then, by 50 uV/us at most.
+SETTLE_WINDOW = 5e-6
+SETTLE_LIMIT = 0.25e-3
+
+# probed cells of the array's checkerboard in the level passes, and the bit each holds
+ARRAY_PROBES = {"xarray.xr0c0": 1, "xarray.xr0c1": 0, "xarray.xr15c0": 0, "xarray.xr15c15": 1}
 
 
 class InputError(Exception):
@@ -37,8 +40,9 @@ def level_file(directory, well):
     return os.path.join(directory, f"drv_level{well}.txt")
 
 
-def read_waveforms(path, with_time=False):
-    """Return the rail and, for each cell, its Q and QB samples (and the time, if asked)."""
+def read_waveforms(path, with_time=False, probes=()):
+    """Return the rail and, for each cell, its Q and QB samples, then the time and the Q and QB of
+    each named probe if asked."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -52,6 +56,8 @@ def read_waveforms(path, with_time=False):
     wanted = ["time", "v(vcell)"]
     for cell in range(CELLS):
         wanted += [f"v(x{cell}.q)", f"v(x{cell}.qb)"]
+    for probe in probes:
+        wanted += [f"v({probe}.q)", f"v({probe}.qb)"]
     missing = [name for name in wanted if name not in columns]
     if missing:
         raise InputError(f"{path}: no column {missing[0]}")
@@ -75,7 +81,9 @@ def read_waveforms(path, with_time=False):
         qb = [row[columns[f"v(x{cell}.qb)"]] for row in samples]
         cells.append((q, qb))
     if with_time:
-        return [row[columns["time"]] for row in samples], rail, cells
+        probed = {probe: ([row[columns[f"v({probe}.q)"]] for row in samples],
+                          [row[columns[f"v({probe}.qb)"]] for row in samples]) for probe in probes}
+        return [row[columns["time"]] for row in samples], rail, cells, probed
     return rail, cells
 
 
@@ -112,9 +120,10 @@ def worst_drv(directory, wells=WELLS):
 
 
 def level_pass(directory, well):
-    """Drift of the rail over the end of a level pass, and the smallest margin Q - QB of its cells, which hold 1."""
+    """Drift of the rail over the end of a level pass, and the smallest signed margin of the column's
+    cells, which hold 1, and of the array's probed cells."""
     path = level_file(directory, well)
-    time, rail, cells = read_waveforms(path, with_time=True)
+    time, rail, cells, probed = read_waveforms(path, with_time=True, probes=ARRAY_PROBES)
     if time[-1] - time[0] < SETTLE_WINDOW:
         raise InputError(f"{path}: the pass is shorter than {SETTLE_WINDOW * 1e6:g} us")
     start = max(index for index, when in enumerate(time) if when <= time[-1] - SETTLE_WINDOW)
@@ -123,17 +132,22 @@ def level_pass(directory, well):
         raise InputError(f"{path}: the rail still moves {drift * 1e3:.2f} mV over the last "
                          f"{SETTLE_WINDOW * 1e6:g} us, so it has not settled on its level")
     margin = min(min(high - low for high, low in zip(q, qb)) for q, qb in cells)
+    for probe, (q, qb) in probed.items():
+        sign = 1.0 if ARRAY_PROBES[probe] else -1.0
+        margin = min(margin, min(sign * (high - low) for high, low in zip(q, qb)))
     return drift, margin
 
 
 def read_levels(directory):
-    """Nominal level of the trim code and the sampled level at each n-well supply, from drv.params."""
-    keys = ["level_v"] + [f"level_{well}_v" for well in WELLS]
+    """Nominal level of the trim code, and at each n-well supply the sampled level with the whole
+    array on the rail and with the column alone, from drv.params."""
+    keys = ["level_v"] + [f"{load}_{well}_v" for load in ("level", "column") for well in WELLS]
     try:
         values = measure.read_params(directory, "drv", keys)
     except measure.MeasureError as error:
         raise InputError(str(error)) from None
-    return values["level_v"], {well: values[f"level_{well}_v"] for well in WELLS}
+    return (values["level_v"], {well: values[f"level_{well}_v"] for well in WELLS},
+            {well: values[f"column_{well}_v"] for well in WELLS})
 
 
 def volts(well):
@@ -152,12 +166,13 @@ def main(argv):
 
     try:
         if args.level is not None:
-            nominal, levels = None, {well: args.level for well in WELLS}
+            nominal, levels, columns = None, {well: args.level for well in WELLS}, None
         else:
-            nominal, levels = read_levels(args.dir)
-        for well, level in levels.items():
-            if not LEVEL_LOW <= level <= LEVEL_HIGH:
-                raise InputError(f"rail level {level:g} V at {volts(well)} V is outside {LEVEL_LOW:g} to {LEVEL_HIGH:g} V")
+            nominal, levels, columns = read_levels(args.dir)
+        for well in WELLS:
+            for level in [levels[well]] + ([columns[well]] if columns else []):
+                if not LEVEL_LOW <= level <= LEVEL_HIGH:
+                    raise InputError(f"rail level {level:g} V at {volts(well)} V is outside {LEVEL_LOW:g} to {LEVEL_HIGH:g} V")
         margin = min(level_pass(args.dir, well)[1] for well in WELLS)
         worst = {well: worst_drv(args.dir, [well]) for well in WELLS}
     except InputError as error:
@@ -172,6 +187,9 @@ def main(argv):
         print(f"level_mv = {1000 * nominal:.1f}")
     for well in WELLS:
         print(f"level_{well}_mv = {1000 * levels[well]:.1f}")
+    if columns is not None:
+        for well in WELLS:
+            print(f"column_level_{well}_mv = {1000 * columns[well]:.1f}")
     for well in WELLS:
         print(f"drv_{well}_mv = {1000 * worst[well][0]:.1f}")
     print(f"drv_mv = {1000 * max(found[0] for found in worst.values()):.1f}")

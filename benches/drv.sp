@@ -11,21 +11,35 @@ drv: data retention voltage of 16 cells against the level of their own regulator
 * ramp 0 finds the regulator's level, ramp 1 the cells' DRV on a falling rail
 .param ramp=0
 
+* array 1 puts the whole array on the rail of a level pass, the rail's load in the macro
+.param array=0
+.param array_load={array == 1 && ramp == 0}
+
 * rail start of the DRV ramp, above every trim level, and the stored state of every cell
 .param top=0.5 state=1
 
-* The level passes start the rail 60 mV above the nominal level, several offset sigmas, so that
-* the sink brings it down onto the level from above, as after a discharge in the macro.
-.param start={level + 0.06}
+* The column's level passes start the rail 60 mV above the nominal level, several offset sigmas,
+* so that the sink brings it down onto the level from above, as after a discharge in the macro.
+* The array's passes start it 5 mV above the column's level, which the array's load only lowers,
+* from rail_start that the control section sets.
+.param rail_start=0.5
+.param start={array == 1 ? rail_start : level + 0.06}
+
+* KLU, and gmin stepping without a plain Newton attempt first, take the operating point with the
+* array from 12.9 to 1.7 CPU-s at ss 0 C. With SPARSE the 256 .ic nodes took most of each
+* iteration, and the plain attempt fails there in every pass anyway.
+.option klu noopiter
 
 * retention supply and n-well, run at both ends of the VDDR range
 .param nwell=1.08
 VSS vss 0 0
 VNW vddr 0 {nwell}
 
-* REG_EN rises 1 us into a level pass and stays low in the DRV passes
+* REG_EN rises 0.1 us into a level pass and stays low in the DRV passes
+* At ff 100 C the array's leakage takes the rail down about 27 mV/us while REG_EN is low, so an
+* early edge keeps the rail above the level until the regulator takes over.
 .param ren_high={ramp == 1 ? 0 : nwell}
-VREN ren_src 0 pwl(0 0 1u 0 1.00015u {ren_high})
+VREN ren_src 0 pwl(0 0 0.1u 0 0.10015u {ren_high})
 XRREN ren_src reg_en vss rppd w=1u l=0.5u
 
 * header off, discharge off, trim from the corner
@@ -96,6 +110,49 @@ X15 vss vss vss vss vss vcell vddr vss rs_bitcell
 .ic v(x14.q)={top*state} v(x14.qb)={top*(1-state)}
 .ic v(x15.q)={top*state} v(x15.qb)={top*(1-state)}
 
+* The array is the last instance, so that every device above draws the same mismatch whether it is
+* present or not. Its cells are preloaded as a checkerboard by .ic on Q. Held through 1 MOhm
+* instead, Newton left every cell of some samples between its states, fighting the holds, and the
+* first time step failed.
+.if (array_load == 1)
+XARRAY vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vcell vddr vss rs_array
+.ic v(xarray.xr0c0.q)={start} v(xarray.xr0c1.q)=0 v(xarray.xr0c2.q)={start} v(xarray.xr0c3.q)=0 v(xarray.xr0c4.q)={start} v(xarray.xr0c5.q)=0 v(xarray.xr0c6.q)={start} v(xarray.xr0c7.q)=0
++ v(xarray.xr0c8.q)={start} v(xarray.xr0c9.q)=0 v(xarray.xr0c10.q)={start} v(xarray.xr0c11.q)=0 v(xarray.xr0c12.q)={start} v(xarray.xr0c13.q)=0 v(xarray.xr0c14.q)={start} v(xarray.xr0c15.q)=0
+.ic v(xarray.xr1c0.q)=0 v(xarray.xr1c1.q)={start} v(xarray.xr1c2.q)=0 v(xarray.xr1c3.q)={start} v(xarray.xr1c4.q)=0 v(xarray.xr1c5.q)={start} v(xarray.xr1c6.q)=0 v(xarray.xr1c7.q)={start}
++ v(xarray.xr1c8.q)=0 v(xarray.xr1c9.q)={start} v(xarray.xr1c10.q)=0 v(xarray.xr1c11.q)={start} v(xarray.xr1c12.q)=0 v(xarray.xr1c13.q)={start} v(xarray.xr1c14.q)=0 v(xarray.xr1c15.q)={start}
+.ic v(xarray.xr2c0.q)={start} v(xarray.xr2c1.q)=0 v(xarray.xr2c2.q)={start} v(xarray.xr2c3.q)=0 v(xarray.xr2c4.q)={start} v(xarray.xr2c5.q)=0 v(xarray.xr2c6.q)={start} v(xarray.xr2c7.q)=0
++ v(xarray.xr2c8.q)={start} v(xarray.xr2c9.q)=0 v(xarray.xr2c10.q)={start} v(xarray.xr2c11.q)=0 v(xarray.xr2c12.q)={start} v(xarray.xr2c13.q)=0 v(xarray.xr2c14.q)={start} v(xarray.xr2c15.q)=0
+.ic v(xarray.xr3c0.q)=0 v(xarray.xr3c1.q)={start} v(xarray.xr3c2.q)=0 v(xarray.xr3c3.q)={start} v(xarray.xr3c4.q)=0 v(xarray.xr3c5.q)={start} v(xarray.xr3c6.q)=0 v(xarray.xr3c7.q)={start}
++ v(xarray.xr3c8.q)=0 v(xarray.xr3c9.q)={start} v(xarray.xr3c10.q)=0 v(xarray.xr3c11.q)={start} v(xarray.xr3c12.q)=0 v(xarray.xr3c13.q)={start} v(xarray.xr3c14.q)=0 v(xarray.xr3c15.q)={start}
+.ic v(xarray.xr4c0.q)={start} v(xarray.xr4c1.q)=0 v(xarray.xr4c2.q)={start} v(xarray.xr4c3.q)=0 v(xarray.xr4c4.q)={start} v(xarray.xr4c5.q)=0 v(xarray.xr4c6.q)={start} v(xarray.xr4c7.q)=0
++ v(xarray.xr4c8.q)={start} v(xarray.xr4c9.q)=0 v(xarray.xr4c10.q)={start} v(xarray.xr4c11.q)=0 v(xarray.xr4c12.q)={start} v(xarray.xr4c13.q)=0 v(xarray.xr4c14.q)={start} v(xarray.xr4c15.q)=0
+.ic v(xarray.xr5c0.q)=0 v(xarray.xr5c1.q)={start} v(xarray.xr5c2.q)=0 v(xarray.xr5c3.q)={start} v(xarray.xr5c4.q)=0 v(xarray.xr5c5.q)={start} v(xarray.xr5c6.q)=0 v(xarray.xr5c7.q)={start}
++ v(xarray.xr5c8.q)=0 v(xarray.xr5c9.q)={start} v(xarray.xr5c10.q)=0 v(xarray.xr5c11.q)={start} v(xarray.xr5c12.q)=0 v(xarray.xr5c13.q)={start} v(xarray.xr5c14.q)=0 v(xarray.xr5c15.q)={start}
+.ic v(xarray.xr6c0.q)={start} v(xarray.xr6c1.q)=0 v(xarray.xr6c2.q)={start} v(xarray.xr6c3.q)=0 v(xarray.xr6c4.q)={start} v(xarray.xr6c5.q)=0 v(xarray.xr6c6.q)={start} v(xarray.xr6c7.q)=0
++ v(xarray.xr6c8.q)={start} v(xarray.xr6c9.q)=0 v(xarray.xr6c10.q)={start} v(xarray.xr6c11.q)=0 v(xarray.xr6c12.q)={start} v(xarray.xr6c13.q)=0 v(xarray.xr6c14.q)={start} v(xarray.xr6c15.q)=0
+.ic v(xarray.xr7c0.q)=0 v(xarray.xr7c1.q)={start} v(xarray.xr7c2.q)=0 v(xarray.xr7c3.q)={start} v(xarray.xr7c4.q)=0 v(xarray.xr7c5.q)={start} v(xarray.xr7c6.q)=0 v(xarray.xr7c7.q)={start}
++ v(xarray.xr7c8.q)=0 v(xarray.xr7c9.q)={start} v(xarray.xr7c10.q)=0 v(xarray.xr7c11.q)={start} v(xarray.xr7c12.q)=0 v(xarray.xr7c13.q)={start} v(xarray.xr7c14.q)=0 v(xarray.xr7c15.q)={start}
+.ic v(xarray.xr8c0.q)={start} v(xarray.xr8c1.q)=0 v(xarray.xr8c2.q)={start} v(xarray.xr8c3.q)=0 v(xarray.xr8c4.q)={start} v(xarray.xr8c5.q)=0 v(xarray.xr8c6.q)={start} v(xarray.xr8c7.q)=0
++ v(xarray.xr8c8.q)={start} v(xarray.xr8c9.q)=0 v(xarray.xr8c10.q)={start} v(xarray.xr8c11.q)=0 v(xarray.xr8c12.q)={start} v(xarray.xr8c13.q)=0 v(xarray.xr8c14.q)={start} v(xarray.xr8c15.q)=0
+.ic v(xarray.xr9c0.q)=0 v(xarray.xr9c1.q)={start} v(xarray.xr9c2.q)=0 v(xarray.xr9c3.q)={start} v(xarray.xr9c4.q)=0 v(xarray.xr9c5.q)={start} v(xarray.xr9c6.q)=0 v(xarray.xr9c7.q)={start}
++ v(xarray.xr9c8.q)=0 v(xarray.xr9c9.q)={start} v(xarray.xr9c10.q)=0 v(xarray.xr9c11.q)={start} v(xarray.xr9c12.q)=0 v(xarray.xr9c13.q)={start} v(xarray.xr9c14.q)=0 v(xarray.xr9c15.q)={start}
+.ic v(xarray.xr10c0.q)={start} v(xarray.xr10c1.q)=0 v(xarray.xr10c2.q)={start} v(xarray.xr10c3.q)=0 v(xarray.xr10c4.q)={start} v(xarray.xr10c5.q)=0 v(xarray.xr10c6.q)={start} v(xarray.xr10c7.q)=0
++ v(xarray.xr10c8.q)={start} v(xarray.xr10c9.q)=0 v(xarray.xr10c10.q)={start} v(xarray.xr10c11.q)=0 v(xarray.xr10c12.q)={start} v(xarray.xr10c13.q)=0 v(xarray.xr10c14.q)={start} v(xarray.xr10c15.q)=0
+.ic v(xarray.xr11c0.q)=0 v(xarray.xr11c1.q)={start} v(xarray.xr11c2.q)=0 v(xarray.xr11c3.q)={start} v(xarray.xr11c4.q)=0 v(xarray.xr11c5.q)={start} v(xarray.xr11c6.q)=0 v(xarray.xr11c7.q)={start}
++ v(xarray.xr11c8.q)=0 v(xarray.xr11c9.q)={start} v(xarray.xr11c10.q)=0 v(xarray.xr11c11.q)={start} v(xarray.xr11c12.q)=0 v(xarray.xr11c13.q)={start} v(xarray.xr11c14.q)=0 v(xarray.xr11c15.q)={start}
+.ic v(xarray.xr12c0.q)={start} v(xarray.xr12c1.q)=0 v(xarray.xr12c2.q)={start} v(xarray.xr12c3.q)=0 v(xarray.xr12c4.q)={start} v(xarray.xr12c5.q)=0 v(xarray.xr12c6.q)={start} v(xarray.xr12c7.q)=0
++ v(xarray.xr12c8.q)={start} v(xarray.xr12c9.q)=0 v(xarray.xr12c10.q)={start} v(xarray.xr12c11.q)=0 v(xarray.xr12c12.q)={start} v(xarray.xr12c13.q)=0 v(xarray.xr12c14.q)={start} v(xarray.xr12c15.q)=0
+.ic v(xarray.xr13c0.q)=0 v(xarray.xr13c1.q)={start} v(xarray.xr13c2.q)=0 v(xarray.xr13c3.q)={start} v(xarray.xr13c4.q)=0 v(xarray.xr13c5.q)={start} v(xarray.xr13c6.q)=0 v(xarray.xr13c7.q)={start}
++ v(xarray.xr13c8.q)=0 v(xarray.xr13c9.q)={start} v(xarray.xr13c10.q)=0 v(xarray.xr13c11.q)={start} v(xarray.xr13c12.q)=0 v(xarray.xr13c13.q)={start} v(xarray.xr13c14.q)=0 v(xarray.xr13c15.q)={start}
+.ic v(xarray.xr14c0.q)={start} v(xarray.xr14c1.q)=0 v(xarray.xr14c2.q)={start} v(xarray.xr14c3.q)=0 v(xarray.xr14c4.q)={start} v(xarray.xr14c5.q)=0 v(xarray.xr14c6.q)={start} v(xarray.xr14c7.q)=0
++ v(xarray.xr14c8.q)={start} v(xarray.xr14c9.q)=0 v(xarray.xr14c10.q)={start} v(xarray.xr14c11.q)=0 v(xarray.xr14c12.q)={start} v(xarray.xr14c13.q)=0 v(xarray.xr14c14.q)={start} v(xarray.xr14c15.q)=0
+.ic v(xarray.xr15c0.q)=0 v(xarray.xr15c1.q)={start} v(xarray.xr15c2.q)=0 v(xarray.xr15c3.q)={start} v(xarray.xr15c4.q)=0 v(xarray.xr15c5.q)={start} v(xarray.xr15c6.q)=0 v(xarray.xr15c7.q)={start}
++ v(xarray.xr15c8.q)=0 v(xarray.xr15c9.q)={start} v(xarray.xr15c10.q)=0 v(xarray.xr15c11.q)={start} v(xarray.xr15c12.q)=0 v(xarray.xr15c13.q)={start} v(xarray.xr15c14.q)=0 v(xarray.xr15c15.q)={start}
+.endif
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -105,28 +162,61 @@ echo "level_v = $&level" > drv.params
 echo "trim_code = $&trim_code" >> drv.params
 save v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
 
-* the regulator's level at each supply, with the cells holding and the step bounded for them
+* the regulator's level at the column's load, the start of the array's passes
+alterparam array=0
 alterparam ramp=0
 alterparam nwell=1.08
 alterparam state=1
 reset
-tran 1u 80u 0 100n
+tran 1u 50u 0 100n
 rusage time
-let level_108 = v(vcell)[length(v(vcell)) - 1]
-echo "level_108_v = $&level_108" >> drv.params
-wrdata drv_level108.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
+let column_108 = v(vcell)[length(v(vcell)) - 1]
+echo "column_108_v = $&column_108" >> drv.params
+let above_108 = column_108 + 0.005
+set start_108 = $&above_108
 
+alterparam array=0
 alterparam ramp=0
 alterparam nwell=1.32
 alterparam state=1
 reset
-tran 1u 80u 0 100n
+tran 1u 50u 0 100n
+rusage time
+let column_132 = v(vcell)[length(v(vcell)) - 1]
+echo "column_132_v = $&column_132" >> drv.params
+let above_132 = column_132 + 0.005
+set start_132 = $&above_132
+
+* the level at each supply with the whole array on the rail, the cells holding and the step bounded
+save v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb) v(xarray.xr15c0.q) v(xarray.xr15c0.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
+alterparam array=1
+alterparam ramp=0
+alterparam nwell=1.08
+alterparam state=1
+alterparam rail_start=$start_108
+reset
+tran 1u 12u 0 100n
+rusage time
+let level_108 = v(vcell)[length(v(vcell)) - 1]
+echo "level_108_v = $&level_108" >> drv.params
+wrdata drv_level108.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb) v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb) v(xarray.xr15c0.q) v(xarray.xr15c0.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
+
+alterparam array=1
+alterparam ramp=0
+alterparam nwell=1.32
+alterparam state=1
+alterparam rail_start=$start_132
+reset
+tran 1u 12u 0 100n
 rusage time
 let level_132 = v(vcell)[length(v(vcell)) - 1]
 echo "level_132_v = $&level_132" >> drv.params
-wrdata drv_level132.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
+wrdata drv_level132.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb) v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb) v(xarray.xr15c0.q) v(xarray.xr15c0.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
 
-* each cell holds 1, then 0, at each n-well supply
+* each cell holds 1, then 0, at each n-well supply, with the array left out
+delete all
+save v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
+alterparam array=0
 alterparam ramp=1
 alterparam nwell=1.08
 alterparam state=1
@@ -135,6 +225,7 @@ tran 20m 10 0 20m
 rusage time
 wrdata drv_nwell108_q1.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
 
+alterparam array=0
 alterparam ramp=1
 alterparam nwell=1.08
 alterparam state=0
@@ -143,6 +234,7 @@ tran 20m 10 0 20m
 rusage time
 wrdata drv_nwell108_q0.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
 
+alterparam array=0
 alterparam ramp=1
 alterparam nwell=1.32
 alterparam state=1
@@ -151,6 +243,7 @@ tran 20m 10 0 20m
 rusage time
 wrdata drv_nwell132_q1.txt v(vcell) v(x0.q) v(x0.qb) v(x1.q) v(x1.qb) v(x2.q) v(x2.qb) v(x3.q) v(x3.qb) v(x4.q) v(x4.qb) v(x5.q) v(x5.qb) v(x6.q) v(x6.qb) v(x7.q) v(x7.qb) v(x8.q) v(x8.qb) v(x9.q) v(x9.qb) v(x10.q) v(x10.qb) v(x11.q) v(x11.qb) v(x12.q) v(x12.qb) v(x13.q) v(x13.qb) v(x14.q) v(x14.qb) v(x15.q) v(x15.qb)
 
+alterparam array=0
 alterparam ramp=1
 alterparam nwell=1.32
 alterparam state=0

@@ -10,6 +10,7 @@ CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "drv.py"
 sys.path.insert(0, str(ROOT / "benches"))
 import drv  # noqa: E402
+import trim  # noqa: E402
 
 # rail from 0.5 V down to 0.02 V in 20 mV steps
 RAIL = [round(0.5 - 0.02 * step, 3) for step in range(25)]
@@ -47,23 +48,36 @@ def write_run(directory, well, bit, losses=None):
     Path(drv.run_file(directory, well, bit)).write_text("\n".join(lines) + "\n")
 
 
-def write_level(directory, well, level, settled=True, dip=None):
-    """A level pass: the rail falls 2 mV/us from 60 mV above its level, or 0.2 mV/us all along if
-    not settled, over 80 us; every cell holds 1 and follows the rail; dip gives one cell's lowest margin."""
+def write_level(directory, well, level, slope=None, dip=None, probe_dip=None):
+    """A level pass of 12 us in 0.1 us steps: the rail falls 1 mV/us from 5 mV above its level, or
+    falls by slope in V/us all along; every column cell holds 1 and the array's probes hold their
+    bits, all following the rail. dip gives one column cell's lowest Q, probe_dip one probe's lowest
+    (Q, QB), both at 6 us."""
     names = ["time", "v(vcell)"] + [f"v(x{cell}.{node})" for cell in range(drv.CELLS) for node in ("q", "qb")]
+    names += [f"v({probe}.{node})" for probe in drv.ARRAY_PROBES for node in ("q", "qb")]
     lines = [" ".join(f"{name:>18}" for name in names)]
-    for step in range(81):
-        rail = max(level, level + 0.06 - 0.002 * step) if settled else level + 0.02 - 0.0002 * step
-        row = [step * 1e-6, rail]
+    for step in range(121):
+        time = step * 1e-7
+        if slope is None:
+            rail = max(level, level + 0.005 - 1e3 * time)
+        else:
+            rail = level - slope * 1e6 * (time - 12e-6)
+        row = [time, rail]
         for cell in range(drv.CELLS):
-            high = dip[1] if dip and cell == dip[0] and step == 40 else rail
+            high = dip[1] if dip and cell == dip[0] and step == 60 else rail
             row += [high, 0.0]
+        for probe, bit in drv.ARRAY_PROBES.items():
+            q, qb = (rail, 0.0) if bit else (0.0, rail)
+            if probe_dip and probe == probe_dip[0] and step == 60:
+                q, qb = probe_dip[1:]
+            row += [q, qb]
         lines.append(" ".join(f"{value:18.10e}" for value in row))
     Path(drv.level_file(directory, well)).write_text("\n".join(lines) + "\n")
 
 
-def params_text(level_108=0.4375, level_132=0.4375, nominal=0.4375, code=1):
+def params_text(level_108=0.4375, level_132=0.4375, nominal=0.4375, code=1, columns=(0.46, 0.47)):
     return (f"level_v = {nominal}\ntrim_code = {code}\n"
+            f"column_108_v = {columns[0]}\ncolumn_132_v = {columns[1]}\n"
             f"level_108_v = {level_108}\nlevel_132_v = {level_132}\n")
 
 
@@ -153,6 +167,8 @@ class SampledLevel(unittest.TestCase):
         self.assertAlmostEqual(values["level_mv"], 437.5, delta=0.05)
         self.assertAlmostEqual(values["level_108_mv"], 450.0, delta=0.05)
         self.assertAlmostEqual(values["level_132_mv"], 470.0, delta=0.05)
+        self.assertAlmostEqual(values["column_level_108_mv"], 460.0, delta=0.05)
+        self.assertAlmostEqual(values["column_level_132_mv"], 470.0, delta=0.05)
         self.assertAlmostEqual(values["drv_108_mv"], 210.0, delta=0.5)
         self.assertAlmostEqual(values["guard_mv"], 240.0, delta=0.5)
 
@@ -162,13 +178,29 @@ class SampledLevel(unittest.TestCase):
         self.assertAlmostEqual(self.guard((0.44, 0.50), losses)["guard_mv"], 190.0, delta=0.5)
         self.assertAlmostEqual(self.guard((0.50, 0.44), losses)["guard_mv"], 150.0, delta=0.5)
 
-    def test_margin_of_the_level_pass(self):
+    def test_trim_reads_the_supply_of_the_smallest_guard_both_orders(self):
+        losses = {("108", 1): {2: (0.26, 0.24)}, ("132", 0): {7: (0.30, 0.28)}}
+        for levels, supply in (((0.44, 0.50), 1.08), ((0.50, 0.44), 1.32)):
+            with tempfile.TemporaryDirectory() as directory:
+                write_set(directory, losses, levels)
+                result = run_script("--dir", directory)
+                self.assertEqual(trim.parse_drv(result.stdout)["nwell_v"], supply)
+
+    def margin(self, **dips):
         with tempfile.TemporaryDirectory() as directory:
             write_set(directory)
-            write_level(directory, "132", 0.4375, dip=(4, 0.2))
+            write_level(directory, "132", 0.4375, **dips)
             result = run_script("--dir", directory)
             self.assertEqual(result.returncode, 0, result.stderr)
-            self.assertAlmostEqual(figures(result.stdout)["margin_mv"], 200.0, delta=0.05)
+            return figures(result.stdout)["margin_mv"]
+
+    def test_margin_of_the_level_pass(self):
+        self.assertAlmostEqual(self.margin(dip=(4, 0.2)), 200.0, delta=0.05)
+
+    def test_signed_margin_of_the_array_probes_both_bits(self):
+        # Q 0.1 V and QB 0.25 V: a probe holding 0 keeps 150 mV, one holding 1 has flipped
+        self.assertAlmostEqual(self.margin(probe_dip=("xarray.xr15c0", 0.1, 0.25)), 150.0, delta=0.05)
+        self.assertAlmostEqual(self.margin(probe_dip=("xarray.xr15c15", 0.1, 0.25)), -150.0, delta=0.05)
 
 
 class BadParams(unittest.TestCase):
@@ -189,7 +221,15 @@ class BadParams(unittest.TestCase):
         self.check_fails("trim_code = 2\nlevel_108_v = 0.47\nlevel_132_v = 0.47\n")
 
     def test_params_without_sampled_level_fails(self):
-        self.check_fails("level_v = 0.4625\ntrim_code = 2\nlevel_108_v = 0.47\n")
+        self.check_fails("level_v = 0.4625\ntrim_code = 2\ncolumn_108_v = 0.48\ncolumn_132_v = 0.48\n"
+                         "level_108_v = 0.47\n")
+
+    def test_params_without_column_level_fails(self):
+        self.check_fails("level_v = 0.4625\ntrim_code = 2\ncolumn_108_v = 0.48\n"
+                         "level_108_v = 0.47\nlevel_132_v = 0.47\n")
+
+    def test_column_level_out_of_range_fails(self):
+        self.check_fails(params_text(columns=(0.48, 0.048)))
 
     def test_garbled_sampled_level_fails(self):
         self.check_fails("level_v = 0.4625\ntrim_code = 2\nlevel_108_v = 0.47\nlevel_132_v = 0.4 7\n")
@@ -234,13 +274,34 @@ class BadInput(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0)
             self.assertNotIn("guard_mv", result.stdout)
 
-    def test_unsettled_level_fails(self):
+    def drift(self, slope):
         with tempfile.TemporaryDirectory() as directory:
             write_set(directory)
-            write_level(directory, "132", 0.4375, settled=False)
+            write_level(directory, "132", 0.4375, slope=slope)
+            return run_script("--dir", directory)
+
+    def test_unsettled_level_fails(self):
+        # 60 uV/us moves the rail 0.3 mV over the last 5 us, above the 0.25 mV allowed
+        result = self.drift(60e-6)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not settled", result.stderr)
+        self.assertNotIn("guard_mv", result.stdout)
+
+    def test_rising_level_fails(self):
+        self.assertIn("not settled", self.drift(-60e-6).stderr)
+
+    def test_slow_drift_within_the_limit_passes(self):
+        result = self.drift(40e-6)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_missing_probe_column_fails(self):
+        with tempfile.TemporaryDirectory() as directory:
+            write_set(directory)
+            path = Path(drv.level_file(directory, "108"))
+            path.write_text(path.read_text().replace("v(xarray.xr0c1.qb)", "v(xarray.xr0c1.qc)"))
             result = run_script("--dir", directory)
             self.assertNotEqual(result.returncode, 0)
-            self.assertIn("not settled", result.stderr)
+            self.assertIn("xarray.xr0c1.qb", result.stderr)
 
     def test_no_folder_fails(self):
         self.assertNotEqual(run_script("--level", "0.4375").returncode, 0)

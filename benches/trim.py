@@ -21,7 +21,7 @@ TEMPERATURES = (0.0, 100.0)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*")
-WORST_CELL = re.compile(rf"\*\s*worst cell .*n-well at ({NUMBER}) V\s*")
+SMALLEST_GUARD = re.compile(rf"\*\s*smallest guard at ({NUMBER}) V\b.*")
 SEARCH_FIGURE = re.compile(r"code(\d+)_(\w+)")
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such (command|vector)|"
@@ -40,15 +40,15 @@ def holds(guard_mv):
 # drv.py output
 
 def parse_drv(text):
-    """Figures that drv.py printed, with the n-well supply of the worst cell where it names one."""
+    """Figures that drv.py printed, with the n-well supply of the smallest guard where it names one."""
     figures = {}
     for number, line in enumerate(text.split("\n"), start=1):
         if not line.strip():
             continue
         if line.lstrip().startswith("*"):
-            worst = WORST_CELL.fullmatch(line.strip())
-            if worst:
-                figures["nwell_v"] = float(worst[1])
+            smallest = SMALLEST_GUARD.fullmatch(line.strip())
+            if smallest:
+                figures["nwell_v"] = float(smallest[1])
             continue
         match = FIGURE.fullmatch(line)
         if not match:
@@ -339,7 +339,7 @@ def record(runs, chosen, samples, command, when, commit):
         "Guard of each code run",
         "----------------------",
         "",
-        "The n-well column gives the supply at which the worst cell of that sample lost its state.",
+        "The n-well column gives the supply at which that sample's guard was smallest.",
         "",
     ]
     rows = []

@@ -35,11 +35,12 @@ drv: data retention voltage of 16 cells against the level of their own regulator
 VSS vss 0 0
 VNW vddr 0 {nwell}
 
-* REG_EN rises 0.1 us into a level pass and stays low in the DRV passes
-* At ff 100 C the array's leakage takes the rail down about 27 mV/us while REG_EN is low, so an
-* early edge keeps the rail above the level until the regulator takes over.
+* REG_EN rises 0.1 us into a column's level pass, is high from the start in an array's pass and
+* stays low in the DRV passes. The regulator's turn-on lifted the rail by up to 12 mV at ss 0 C,
+* which the 20 nA sink then takes 6 us to remove, too long for the array's short passes.
 .param ren_high={ramp == 1 ? 0 : nwell}
-VREN ren_src 0 pwl(0 0 0.1u 0 0.10015u {ren_high})
+.param ren_low={array_load == 1 ? nwell : 0}
+VREN ren_src 0 pwl(0 {ren_low} 0.1u {ren_low} 0.10015u {ren_high})
 XRREN ren_src reg_en vss rppd w=1u l=0.5u
 
 * header off, discharge off, trim from the corner

@@ -26,7 +26,7 @@ drv: data retention voltage of 16 cells against the level of their own regulator
 .param start={array == 1 ? rail_start : level + 0.06}
 
 * KLU, and gmin stepping without a plain Newton attempt first, take the operating point with the
-* array from 12.9 to 1.7 CPU-s at ss 0 C. With SPARSE the 256 .ic nodes took most of each
+* array from about 12.5 to 1.7 CPU-s at ss 0 C. With SPARSE the 256 .ic nodes took most of each
 * iteration, and the plain attempt fails there in every pass anyway.
 .option klu noopiter
 

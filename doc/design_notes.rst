@@ -313,3 +313,53 @@ Level at the column's load
    samples stopped with "timestep too small" on REG_EN within the first 100 ns. Figures from
    ``signoff sim signoff/rsram.toml drv --corner ff --at temp=100``, 32 samples, with and without
    ``--at array=1`` (the trial) on the tree of commit e5acffb, schematic.
+
+Level at the array's load
+   A drv run now reads the regulator's level with the whole array on the rail, as in the macro. Two
+   passes with the column alone find the level at the column's load as before, from 60 mV above
+   the nominal level with REG_EN rising. Two more passes add ``rs_array``, its word lines and
+   bitlines on VSS and its cells preloaded as a checkerboard by ``.ic`` on Q. They start the rail
+   5 mV above the column's level with REG_EN already high, since the array can only lower the
+   level, and read the level after 12 us. The settle check asks for less than 0.25 mV over the last
+   5 us, the 50 uV/us of the former 1 mV over 20 us. The DRV passes leave the array out. It is the
+   last instance of the deck, so the regulator, the rail and the column draw the same mismatch in
+   every pass. At ff 100 C sample 1 the four DRV waveforms were byte for byte the same as in a run
+   without the array in any pass, and the level pass at 1.08 V, run twice, read 434.183 mV both
+   times.
+
+   REG_EN rising with the rail that close to its level did not work at the cold corners. The
+   regulator's turn-on lifted the rail by up to 12 mV at ss 0 C, which the 20 nA sink needs more
+   than 6 us to remove, and 5 of 24 samples failed the settle check in a 12 us pass.
+
+   ======== ===================== ===================== ============= ======== ============
+   Corner   Level at 1.08 V       Level at 1.32 V       Worst guard   Sample   CPU a run
+   ======== ===================== ===================== ============= ======== ============
+   ss 0 C   445.7 to 472.5 mV     445.6 to 472.5 mV     267.0 mV      3        12.7 to 15.4 s
+   ff 100 C 417.5 to 445.0 mV     418.8 to 446.3 mV     211.7 mV      14       11.4 to 16.5 s
+   ======== ===================== ===================== ============= ======== ============
+
+   Both smallest guards fall at 1.32 V. At ff 100 C the array lowers the level by 19.1 to 28.7 mV
+   at 1.08 V and 22.6 to 38.5 mV at 1.32 V, and the worst guard drops from 239.8 mV to 211.7 mV.
+   At ss 0 C it moves the level by 0.03 mV at most, and the levels and the worst guard are those
+   of the column alone. The largest drift over the last 5 us was 0.085 mV (ss 0 C), and the
+   smallest signed margin of the column and the four probed array cells in the level passes was
+   417.1 mV (ff 100 C). CPU is the analysis time of all eight passes. In sample 1 at fs 100 C the
+   array lowers the level by 5.1 mV to 473.6 mV at 1.08 V and by 4.4 mV to 474.1 mV at 1.32 V, and
+   the guard is 186.8 mV (1.32 V). In sample 1 at sf 0 C the level is 473.4 and 473.3 mV and the
+   guard 350.7 mV (1.32 V). Figures from ``signoff sim signoff/rsram.toml drv`` with 32 samples
+   (``--corner ff --at temp=100`` and ``--corner ss --at temp=0``) and with 2 samples (``--corner
+   fs --at temp=100`` and ``--corner sf --at temp=0``) on the tree of commit 2e77bf2, schematic.
+
+Timestep too small with the array on the rail
+   The trial that first put the array on the rail held each of its cells through 1 MOhm on both
+   nodes. Rerun at ff 100 C on the tree of commit e5acffb with ``--at array=1``, sample 5 of the 11
+   that ran failed. At 1.08 V plain Newton converged from zero to an operating point
+   with every array cell between its states (Q near 0.1 V and QB near 0.36 V for a stored 1), each
+   cell fighting its holds, and VSS carried 193 uA instead of 0.4 uA. The first time step then
+   failed with "timestep too small" on REG_EN, the first node of the circuit, not because of the
+   REG_EN edge. Preloading the cells by ``.ic`` on Q forces each into its state in the operating
+   point, and all 68 runs above went through. The operating point with 256 ``.ic`` nodes then took
+   about 12.5 CPU-s at ss 0 C, most of each iteration going to the ``.ic`` rows under ngspice's
+   SPARSE solver, after a plain Newton attempt that fails there in every pass. ``.option klu
+   noopiter`` brings it to 1.7 s and a whole run to about 14 s. It applies to the DRV passes too,
+   which moved the worst DRV of ff 100 C sample 1 by 0.02 mV against the former bench.

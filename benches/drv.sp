@@ -20,10 +20,9 @@ drv: data retention voltage of 16 cells against the level of their own regulator
 
 * The column's level passes start the rail 60 mV above the nominal level, several offset sigmas,
 * so that the sink brings it down onto the level from above, as after a discharge in the macro.
-* The array's passes start it 5 mV above the column's level, which the array's load only lowers,
-* from rail_start that the control section sets.
+* rail_start, the column's level, is where Newton starts the array's passes.
+.param start={level + 0.06}
 .param rail_start=0.5
-.param start={array == 1 ? rail_start : level + 0.06}
 
 * KLU, and gmin stepping without a plain Newton attempt first, take the operating point with the
 * array from about 12.5 to 1.7 CPU-s at ss 0 C. With SPARSE the 256 .ic nodes took most of each
@@ -36,8 +35,7 @@ VSS vss 0 0
 VNW vddr 0 {nwell}
 
 * REG_EN rises 0.1 us into a column's level pass, is high from the start in an array's pass and
-* stays low in the DRV passes. The regulator's turn-on lifted the rail by up to 12 mV at ss 0 C,
-* which the 20 nA sink then takes 6 us to remove, too long for the array's short passes.
+* stays low in the DRV passes
 .param ren_high={ramp == 1 ? 0 : nwell}
 .param ren_low={array_load == 1 ? nwell : 0}
 VREN ren_src 0 pwl(0 {ren_low} 0.1u {ren_low} 0.10015u {ren_high})
@@ -93,6 +91,7 @@ X13 vss vss vss vss vss vcell vddr vss rs_bitcell
 X14 vss vss vss vss vss vcell vddr vss rs_bitcell
 X15 vss vss vss vss vss vcell vddr vss rs_bitcell
 
+.if (array_load == 0)
 .ic v(vcell)={ramp == 1 ? top : start}
 .ic v(x0.q)={top*state} v(x0.qb)={top*(1-state)}
 .ic v(x1.q)={top*state} v(x1.qb)={top*(1-state)}
@@ -110,48 +109,55 @@ X15 vss vss vss vss vss vcell vddr vss rs_bitcell
 .ic v(x13.q)={top*state} v(x13.qb)={top*(1-state)}
 .ic v(x14.q)={top*state} v(x14.qb)={top*(1-state)}
 .ic v(x15.q)={top*state} v(x15.qb)={top*(1-state)}
+.endif
 
 * The array is the last instance, so that every device above draws the same mismatch whether it is
-* present or not. Its cells are preloaded as a checkerboard by .ic on Q. Held through 1 MOhm
-* instead, Newton left every cell of some samples between its states, fighting the holds, and the
-* first time step failed.
+* present or not. Its passes take the level from the operating point of the closed loop, with
+* REG_EN high and Newton started from the column's level, and then hold it for a few microseconds.
+* Every cell is preloaded by .ic on its low node alone, the column holding 1 and the array a
+* checkerboard, so that the high nodes follow the rail and no .ic source feeds it. Held through
+* 1 MOhm instead, Newton left every cell of some samples between its states, fighting the holds,
+* and the first time step failed.
 .if (array_load == 1)
 XARRAY vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vcell vddr vss rs_array
-.ic v(xarray.xr0c0.q)={start} v(xarray.xr0c1.q)=0 v(xarray.xr0c2.q)={start} v(xarray.xr0c3.q)=0 v(xarray.xr0c4.q)={start} v(xarray.xr0c5.q)=0 v(xarray.xr0c6.q)={start} v(xarray.xr0c7.q)=0
-+ v(xarray.xr0c8.q)={start} v(xarray.xr0c9.q)=0 v(xarray.xr0c10.q)={start} v(xarray.xr0c11.q)=0 v(xarray.xr0c12.q)={start} v(xarray.xr0c13.q)=0 v(xarray.xr0c14.q)={start} v(xarray.xr0c15.q)=0
-.ic v(xarray.xr1c0.q)=0 v(xarray.xr1c1.q)={start} v(xarray.xr1c2.q)=0 v(xarray.xr1c3.q)={start} v(xarray.xr1c4.q)=0 v(xarray.xr1c5.q)={start} v(xarray.xr1c6.q)=0 v(xarray.xr1c7.q)={start}
-+ v(xarray.xr1c8.q)=0 v(xarray.xr1c9.q)={start} v(xarray.xr1c10.q)=0 v(xarray.xr1c11.q)={start} v(xarray.xr1c12.q)=0 v(xarray.xr1c13.q)={start} v(xarray.xr1c14.q)=0 v(xarray.xr1c15.q)={start}
-.ic v(xarray.xr2c0.q)={start} v(xarray.xr2c1.q)=0 v(xarray.xr2c2.q)={start} v(xarray.xr2c3.q)=0 v(xarray.xr2c4.q)={start} v(xarray.xr2c5.q)=0 v(xarray.xr2c6.q)={start} v(xarray.xr2c7.q)=0
-+ v(xarray.xr2c8.q)={start} v(xarray.xr2c9.q)=0 v(xarray.xr2c10.q)={start} v(xarray.xr2c11.q)=0 v(xarray.xr2c12.q)={start} v(xarray.xr2c13.q)=0 v(xarray.xr2c14.q)={start} v(xarray.xr2c15.q)=0
-.ic v(xarray.xr3c0.q)=0 v(xarray.xr3c1.q)={start} v(xarray.xr3c2.q)=0 v(xarray.xr3c3.q)={start} v(xarray.xr3c4.q)=0 v(xarray.xr3c5.q)={start} v(xarray.xr3c6.q)=0 v(xarray.xr3c7.q)={start}
-+ v(xarray.xr3c8.q)=0 v(xarray.xr3c9.q)={start} v(xarray.xr3c10.q)=0 v(xarray.xr3c11.q)={start} v(xarray.xr3c12.q)=0 v(xarray.xr3c13.q)={start} v(xarray.xr3c14.q)=0 v(xarray.xr3c15.q)={start}
-.ic v(xarray.xr4c0.q)={start} v(xarray.xr4c1.q)=0 v(xarray.xr4c2.q)={start} v(xarray.xr4c3.q)=0 v(xarray.xr4c4.q)={start} v(xarray.xr4c5.q)=0 v(xarray.xr4c6.q)={start} v(xarray.xr4c7.q)=0
-+ v(xarray.xr4c8.q)={start} v(xarray.xr4c9.q)=0 v(xarray.xr4c10.q)={start} v(xarray.xr4c11.q)=0 v(xarray.xr4c12.q)={start} v(xarray.xr4c13.q)=0 v(xarray.xr4c14.q)={start} v(xarray.xr4c15.q)=0
-.ic v(xarray.xr5c0.q)=0 v(xarray.xr5c1.q)={start} v(xarray.xr5c2.q)=0 v(xarray.xr5c3.q)={start} v(xarray.xr5c4.q)=0 v(xarray.xr5c5.q)={start} v(xarray.xr5c6.q)=0 v(xarray.xr5c7.q)={start}
-+ v(xarray.xr5c8.q)=0 v(xarray.xr5c9.q)={start} v(xarray.xr5c10.q)=0 v(xarray.xr5c11.q)={start} v(xarray.xr5c12.q)=0 v(xarray.xr5c13.q)={start} v(xarray.xr5c14.q)=0 v(xarray.xr5c15.q)={start}
-.ic v(xarray.xr6c0.q)={start} v(xarray.xr6c1.q)=0 v(xarray.xr6c2.q)={start} v(xarray.xr6c3.q)=0 v(xarray.xr6c4.q)={start} v(xarray.xr6c5.q)=0 v(xarray.xr6c6.q)={start} v(xarray.xr6c7.q)=0
-+ v(xarray.xr6c8.q)={start} v(xarray.xr6c9.q)=0 v(xarray.xr6c10.q)={start} v(xarray.xr6c11.q)=0 v(xarray.xr6c12.q)={start} v(xarray.xr6c13.q)=0 v(xarray.xr6c14.q)={start} v(xarray.xr6c15.q)=0
-.ic v(xarray.xr7c0.q)=0 v(xarray.xr7c1.q)={start} v(xarray.xr7c2.q)=0 v(xarray.xr7c3.q)={start} v(xarray.xr7c4.q)=0 v(xarray.xr7c5.q)={start} v(xarray.xr7c6.q)=0 v(xarray.xr7c7.q)={start}
-+ v(xarray.xr7c8.q)=0 v(xarray.xr7c9.q)={start} v(xarray.xr7c10.q)=0 v(xarray.xr7c11.q)={start} v(xarray.xr7c12.q)=0 v(xarray.xr7c13.q)={start} v(xarray.xr7c14.q)=0 v(xarray.xr7c15.q)={start}
-.ic v(xarray.xr8c0.q)={start} v(xarray.xr8c1.q)=0 v(xarray.xr8c2.q)={start} v(xarray.xr8c3.q)=0 v(xarray.xr8c4.q)={start} v(xarray.xr8c5.q)=0 v(xarray.xr8c6.q)={start} v(xarray.xr8c7.q)=0
-+ v(xarray.xr8c8.q)={start} v(xarray.xr8c9.q)=0 v(xarray.xr8c10.q)={start} v(xarray.xr8c11.q)=0 v(xarray.xr8c12.q)={start} v(xarray.xr8c13.q)=0 v(xarray.xr8c14.q)={start} v(xarray.xr8c15.q)=0
-.ic v(xarray.xr9c0.q)=0 v(xarray.xr9c1.q)={start} v(xarray.xr9c2.q)=0 v(xarray.xr9c3.q)={start} v(xarray.xr9c4.q)=0 v(xarray.xr9c5.q)={start} v(xarray.xr9c6.q)=0 v(xarray.xr9c7.q)={start}
-+ v(xarray.xr9c8.q)=0 v(xarray.xr9c9.q)={start} v(xarray.xr9c10.q)=0 v(xarray.xr9c11.q)={start} v(xarray.xr9c12.q)=0 v(xarray.xr9c13.q)={start} v(xarray.xr9c14.q)=0 v(xarray.xr9c15.q)={start}
-.ic v(xarray.xr10c0.q)={start} v(xarray.xr10c1.q)=0 v(xarray.xr10c2.q)={start} v(xarray.xr10c3.q)=0 v(xarray.xr10c4.q)={start} v(xarray.xr10c5.q)=0 v(xarray.xr10c6.q)={start} v(xarray.xr10c7.q)=0
-+ v(xarray.xr10c8.q)={start} v(xarray.xr10c9.q)=0 v(xarray.xr10c10.q)={start} v(xarray.xr10c11.q)=0 v(xarray.xr10c12.q)={start} v(xarray.xr10c13.q)=0 v(xarray.xr10c14.q)={start} v(xarray.xr10c15.q)=0
-.ic v(xarray.xr11c0.q)=0 v(xarray.xr11c1.q)={start} v(xarray.xr11c2.q)=0 v(xarray.xr11c3.q)={start} v(xarray.xr11c4.q)=0 v(xarray.xr11c5.q)={start} v(xarray.xr11c6.q)=0 v(xarray.xr11c7.q)={start}
-+ v(xarray.xr11c8.q)=0 v(xarray.xr11c9.q)={start} v(xarray.xr11c10.q)=0 v(xarray.xr11c11.q)={start} v(xarray.xr11c12.q)=0 v(xarray.xr11c13.q)={start} v(xarray.xr11c14.q)=0 v(xarray.xr11c15.q)={start}
-.ic v(xarray.xr12c0.q)={start} v(xarray.xr12c1.q)=0 v(xarray.xr12c2.q)={start} v(xarray.xr12c3.q)=0 v(xarray.xr12c4.q)={start} v(xarray.xr12c5.q)=0 v(xarray.xr12c6.q)={start} v(xarray.xr12c7.q)=0
-+ v(xarray.xr12c8.q)={start} v(xarray.xr12c9.q)=0 v(xarray.xr12c10.q)={start} v(xarray.xr12c11.q)=0 v(xarray.xr12c12.q)={start} v(xarray.xr12c13.q)=0 v(xarray.xr12c14.q)={start} v(xarray.xr12c15.q)=0
-.ic v(xarray.xr13c0.q)=0 v(xarray.xr13c1.q)={start} v(xarray.xr13c2.q)=0 v(xarray.xr13c3.q)={start} v(xarray.xr13c4.q)=0 v(xarray.xr13c5.q)={start} v(xarray.xr13c6.q)=0 v(xarray.xr13c7.q)={start}
-+ v(xarray.xr13c8.q)=0 v(xarray.xr13c9.q)={start} v(xarray.xr13c10.q)=0 v(xarray.xr13c11.q)={start} v(xarray.xr13c12.q)=0 v(xarray.xr13c13.q)={start} v(xarray.xr13c14.q)=0 v(xarray.xr13c15.q)={start}
-.ic v(xarray.xr14c0.q)={start} v(xarray.xr14c1.q)=0 v(xarray.xr14c2.q)={start} v(xarray.xr14c3.q)=0 v(xarray.xr14c4.q)={start} v(xarray.xr14c5.q)=0 v(xarray.xr14c6.q)={start} v(xarray.xr14c7.q)=0
-+ v(xarray.xr14c8.q)={start} v(xarray.xr14c9.q)=0 v(xarray.xr14c10.q)={start} v(xarray.xr14c11.q)=0 v(xarray.xr14c12.q)={start} v(xarray.xr14c13.q)=0 v(xarray.xr14c14.q)={start} v(xarray.xr14c15.q)=0
-.ic v(xarray.xr15c0.q)=0 v(xarray.xr15c1.q)={start} v(xarray.xr15c2.q)=0 v(xarray.xr15c3.q)={start} v(xarray.xr15c4.q)=0 v(xarray.xr15c5.q)={start} v(xarray.xr15c6.q)=0 v(xarray.xr15c7.q)={start}
-+ v(xarray.xr15c8.q)=0 v(xarray.xr15c9.q)={start} v(xarray.xr15c10.q)=0 v(xarray.xr15c11.q)={start} v(xarray.xr15c12.q)=0 v(xarray.xr15c13.q)={start} v(xarray.xr15c14.q)=0 v(xarray.xr15c15.q)={start}
+.nodeset v(vcell)={rail_start} v(xreg.fb)={rail_start}
+.ic v(x0.qb)=0 v(x1.qb)=0 v(x2.qb)=0 v(x3.qb)=0 v(x4.qb)=0 v(x5.qb)=0 v(x6.qb)=0 v(x7.qb)=0
++ v(x8.qb)=0 v(x9.qb)=0 v(x10.qb)=0 v(x11.qb)=0 v(x12.qb)=0 v(x13.qb)=0 v(x14.qb)=0 v(x15.qb)=0
+.ic v(xarray.xr0c0.qb)=0 v(xarray.xr0c1.q)=0 v(xarray.xr0c2.qb)=0 v(xarray.xr0c3.q)=0 v(xarray.xr0c4.qb)=0 v(xarray.xr0c5.q)=0 v(xarray.xr0c6.qb)=0 v(xarray.xr0c7.q)=0
++ v(xarray.xr0c8.qb)=0 v(xarray.xr0c9.q)=0 v(xarray.xr0c10.qb)=0 v(xarray.xr0c11.q)=0 v(xarray.xr0c12.qb)=0 v(xarray.xr0c13.q)=0 v(xarray.xr0c14.qb)=0 v(xarray.xr0c15.q)=0
+.ic v(xarray.xr1c0.q)=0 v(xarray.xr1c1.qb)=0 v(xarray.xr1c2.q)=0 v(xarray.xr1c3.qb)=0 v(xarray.xr1c4.q)=0 v(xarray.xr1c5.qb)=0 v(xarray.xr1c6.q)=0 v(xarray.xr1c7.qb)=0
++ v(xarray.xr1c8.q)=0 v(xarray.xr1c9.qb)=0 v(xarray.xr1c10.q)=0 v(xarray.xr1c11.qb)=0 v(xarray.xr1c12.q)=0 v(xarray.xr1c13.qb)=0 v(xarray.xr1c14.q)=0 v(xarray.xr1c15.qb)=0
+.ic v(xarray.xr2c0.qb)=0 v(xarray.xr2c1.q)=0 v(xarray.xr2c2.qb)=0 v(xarray.xr2c3.q)=0 v(xarray.xr2c4.qb)=0 v(xarray.xr2c5.q)=0 v(xarray.xr2c6.qb)=0 v(xarray.xr2c7.q)=0
++ v(xarray.xr2c8.qb)=0 v(xarray.xr2c9.q)=0 v(xarray.xr2c10.qb)=0 v(xarray.xr2c11.q)=0 v(xarray.xr2c12.qb)=0 v(xarray.xr2c13.q)=0 v(xarray.xr2c14.qb)=0 v(xarray.xr2c15.q)=0
+.ic v(xarray.xr3c0.q)=0 v(xarray.xr3c1.qb)=0 v(xarray.xr3c2.q)=0 v(xarray.xr3c3.qb)=0 v(xarray.xr3c4.q)=0 v(xarray.xr3c5.qb)=0 v(xarray.xr3c6.q)=0 v(xarray.xr3c7.qb)=0
++ v(xarray.xr3c8.q)=0 v(xarray.xr3c9.qb)=0 v(xarray.xr3c10.q)=0 v(xarray.xr3c11.qb)=0 v(xarray.xr3c12.q)=0 v(xarray.xr3c13.qb)=0 v(xarray.xr3c14.q)=0 v(xarray.xr3c15.qb)=0
+.ic v(xarray.xr4c0.qb)=0 v(xarray.xr4c1.q)=0 v(xarray.xr4c2.qb)=0 v(xarray.xr4c3.q)=0 v(xarray.xr4c4.qb)=0 v(xarray.xr4c5.q)=0 v(xarray.xr4c6.qb)=0 v(xarray.xr4c7.q)=0
++ v(xarray.xr4c8.qb)=0 v(xarray.xr4c9.q)=0 v(xarray.xr4c10.qb)=0 v(xarray.xr4c11.q)=0 v(xarray.xr4c12.qb)=0 v(xarray.xr4c13.q)=0 v(xarray.xr4c14.qb)=0 v(xarray.xr4c15.q)=0
+.ic v(xarray.xr5c0.q)=0 v(xarray.xr5c1.qb)=0 v(xarray.xr5c2.q)=0 v(xarray.xr5c3.qb)=0 v(xarray.xr5c4.q)=0 v(xarray.xr5c5.qb)=0 v(xarray.xr5c6.q)=0 v(xarray.xr5c7.qb)=0
++ v(xarray.xr5c8.q)=0 v(xarray.xr5c9.qb)=0 v(xarray.xr5c10.q)=0 v(xarray.xr5c11.qb)=0 v(xarray.xr5c12.q)=0 v(xarray.xr5c13.qb)=0 v(xarray.xr5c14.q)=0 v(xarray.xr5c15.qb)=0
+.ic v(xarray.xr6c0.qb)=0 v(xarray.xr6c1.q)=0 v(xarray.xr6c2.qb)=0 v(xarray.xr6c3.q)=0 v(xarray.xr6c4.qb)=0 v(xarray.xr6c5.q)=0 v(xarray.xr6c6.qb)=0 v(xarray.xr6c7.q)=0
++ v(xarray.xr6c8.qb)=0 v(xarray.xr6c9.q)=0 v(xarray.xr6c10.qb)=0 v(xarray.xr6c11.q)=0 v(xarray.xr6c12.qb)=0 v(xarray.xr6c13.q)=0 v(xarray.xr6c14.qb)=0 v(xarray.xr6c15.q)=0
+.ic v(xarray.xr7c0.q)=0 v(xarray.xr7c1.qb)=0 v(xarray.xr7c2.q)=0 v(xarray.xr7c3.qb)=0 v(xarray.xr7c4.q)=0 v(xarray.xr7c5.qb)=0 v(xarray.xr7c6.q)=0 v(xarray.xr7c7.qb)=0
++ v(xarray.xr7c8.q)=0 v(xarray.xr7c9.qb)=0 v(xarray.xr7c10.q)=0 v(xarray.xr7c11.qb)=0 v(xarray.xr7c12.q)=0 v(xarray.xr7c13.qb)=0 v(xarray.xr7c14.q)=0 v(xarray.xr7c15.qb)=0
+.ic v(xarray.xr8c0.qb)=0 v(xarray.xr8c1.q)=0 v(xarray.xr8c2.qb)=0 v(xarray.xr8c3.q)=0 v(xarray.xr8c4.qb)=0 v(xarray.xr8c5.q)=0 v(xarray.xr8c6.qb)=0 v(xarray.xr8c7.q)=0
++ v(xarray.xr8c8.qb)=0 v(xarray.xr8c9.q)=0 v(xarray.xr8c10.qb)=0 v(xarray.xr8c11.q)=0 v(xarray.xr8c12.qb)=0 v(xarray.xr8c13.q)=0 v(xarray.xr8c14.qb)=0 v(xarray.xr8c15.q)=0
+.ic v(xarray.xr9c0.q)=0 v(xarray.xr9c1.qb)=0 v(xarray.xr9c2.q)=0 v(xarray.xr9c3.qb)=0 v(xarray.xr9c4.q)=0 v(xarray.xr9c5.qb)=0 v(xarray.xr9c6.q)=0 v(xarray.xr9c7.qb)=0
++ v(xarray.xr9c8.q)=0 v(xarray.xr9c9.qb)=0 v(xarray.xr9c10.q)=0 v(xarray.xr9c11.qb)=0 v(xarray.xr9c12.q)=0 v(xarray.xr9c13.qb)=0 v(xarray.xr9c14.q)=0 v(xarray.xr9c15.qb)=0
+.ic v(xarray.xr10c0.qb)=0 v(xarray.xr10c1.q)=0 v(xarray.xr10c2.qb)=0 v(xarray.xr10c3.q)=0 v(xarray.xr10c4.qb)=0 v(xarray.xr10c5.q)=0 v(xarray.xr10c6.qb)=0 v(xarray.xr10c7.q)=0
++ v(xarray.xr10c8.qb)=0 v(xarray.xr10c9.q)=0 v(xarray.xr10c10.qb)=0 v(xarray.xr10c11.q)=0 v(xarray.xr10c12.qb)=0 v(xarray.xr10c13.q)=0 v(xarray.xr10c14.qb)=0 v(xarray.xr10c15.q)=0
+.ic v(xarray.xr11c0.q)=0 v(xarray.xr11c1.qb)=0 v(xarray.xr11c2.q)=0 v(xarray.xr11c3.qb)=0 v(xarray.xr11c4.q)=0 v(xarray.xr11c5.qb)=0 v(xarray.xr11c6.q)=0 v(xarray.xr11c7.qb)=0
++ v(xarray.xr11c8.q)=0 v(xarray.xr11c9.qb)=0 v(xarray.xr11c10.q)=0 v(xarray.xr11c11.qb)=0 v(xarray.xr11c12.q)=0 v(xarray.xr11c13.qb)=0 v(xarray.xr11c14.q)=0 v(xarray.xr11c15.qb)=0
+.ic v(xarray.xr12c0.qb)=0 v(xarray.xr12c1.q)=0 v(xarray.xr12c2.qb)=0 v(xarray.xr12c3.q)=0 v(xarray.xr12c4.qb)=0 v(xarray.xr12c5.q)=0 v(xarray.xr12c6.qb)=0 v(xarray.xr12c7.q)=0
++ v(xarray.xr12c8.qb)=0 v(xarray.xr12c9.q)=0 v(xarray.xr12c10.qb)=0 v(xarray.xr12c11.q)=0 v(xarray.xr12c12.qb)=0 v(xarray.xr12c13.q)=0 v(xarray.xr12c14.qb)=0 v(xarray.xr12c15.q)=0
+.ic v(xarray.xr13c0.q)=0 v(xarray.xr13c1.qb)=0 v(xarray.xr13c2.q)=0 v(xarray.xr13c3.qb)=0 v(xarray.xr13c4.q)=0 v(xarray.xr13c5.qb)=0 v(xarray.xr13c6.q)=0 v(xarray.xr13c7.qb)=0
++ v(xarray.xr13c8.q)=0 v(xarray.xr13c9.qb)=0 v(xarray.xr13c10.q)=0 v(xarray.xr13c11.qb)=0 v(xarray.xr13c12.q)=0 v(xarray.xr13c13.qb)=0 v(xarray.xr13c14.q)=0 v(xarray.xr13c15.qb)=0
+.ic v(xarray.xr14c0.qb)=0 v(xarray.xr14c1.q)=0 v(xarray.xr14c2.qb)=0 v(xarray.xr14c3.q)=0 v(xarray.xr14c4.qb)=0 v(xarray.xr14c5.q)=0 v(xarray.xr14c6.qb)=0 v(xarray.xr14c7.q)=0
++ v(xarray.xr14c8.qb)=0 v(xarray.xr14c9.q)=0 v(xarray.xr14c10.qb)=0 v(xarray.xr14c11.q)=0 v(xarray.xr14c12.qb)=0 v(xarray.xr14c13.q)=0 v(xarray.xr14c14.qb)=0 v(xarray.xr14c15.q)=0
+.ic v(xarray.xr15c0.q)=0 v(xarray.xr15c1.qb)=0 v(xarray.xr15c2.q)=0 v(xarray.xr15c3.qb)=0 v(xarray.xr15c4.q)=0 v(xarray.xr15c5.qb)=0 v(xarray.xr15c6.q)=0 v(xarray.xr15c7.qb)=0
++ v(xarray.xr15c8.q)=0 v(xarray.xr15c9.qb)=0 v(xarray.xr15c10.q)=0 v(xarray.xr15c11.qb)=0 v(xarray.xr15c12.q)=0 v(xarray.xr15c13.qb)=0 v(xarray.xr15c14.q)=0 v(xarray.xr15c15.qb)=0
 .endif
 
 .control
@@ -173,8 +179,7 @@ tran 1u 50u 0 100n
 rusage time
 let column_108 = v(vcell)[length(v(vcell)) - 1]
 echo "column_108_v = $&column_108" >> drv.params
-let above_108 = column_108 + 0.005
-set start_108 = $&above_108
+set start_108 = $&column_108
 
 alterparam array=0
 alterparam ramp=0
@@ -185,8 +190,7 @@ tran 1u 50u 0 100n
 rusage time
 let column_132 = v(vcell)[length(v(vcell)) - 1]
 echo "column_132_v = $&column_132" >> drv.params
-let above_132 = column_132 + 0.005
-set start_132 = $&above_132
+set start_132 = $&column_132
 
 * the level at each supply with the whole array on the rail, the cells holding and the step bounded
 save v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb) v(xarray.xr15c0.q) v(xarray.xr15c0.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
@@ -196,7 +200,7 @@ alterparam nwell=1.08
 alterparam state=1
 alterparam rail_start=$start_108
 reset
-tran 1u 12u 0 100n
+tran 1u 8u 0 100n
 rusage time
 let level_108 = v(vcell)[length(v(vcell)) - 1]
 echo "level_108_v = $&level_108" >> drv.params
@@ -208,7 +212,7 @@ alterparam nwell=1.32
 alterparam state=1
 alterparam rail_start=$start_132
 reset
-tran 1u 12u 0 100n
+tran 1u 8u 0 100n
 rusage time
 let level_132 = v(vcell)[length(v(vcell)) - 1]
 echo "level_132_v = $&level_132" >> drv.params

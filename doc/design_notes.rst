@@ -318,37 +318,49 @@ Level at the array's load
    A drv run now reads the regulator's level with the whole array on the rail, as in the macro. Two
    passes with the column alone find the level at the column's load as before, from 60 mV above
    the nominal level with REG_EN rising. Two more passes add ``rs_array``, its word lines and
-   bitlines on VSS and its cells preloaded as a checkerboard by ``.ic`` on Q. They start the rail
-   5 mV above the column's level with REG_EN already high, since the array can only lower the
-   level, and read the level after 12 us. The settle check asks for less than 0.25 mV over the last
-   5 us, the 50 uV/us of the former 1 mV over 20 us. The DRV passes leave the array out. It is the
-   last instance of the deck, so the regulator, the rail and the column draw the same mismatch in
-   every pass. At ff 100 C sample 1 the four DRV waveforms were byte for byte the same as in a run
-   without the array in any pass, and the level pass at 1.08 V, run twice, read 434.183 mV both
-   times.
+   bitlines on VSS. They take the level from the operating point of the closed loop, with REG_EN
+   high and Newton started from the column's level (``.nodeset`` on VCELL and FB, as in the
+   stability bench), and then hold it for 8 us. The settle check asks for less than 0.25 mV over
+   the last 5 us, the 50 uV/us of the former 1 mV over 20 us. Every cell of the array's passes is
+   preloaded by ``.ic`` on its low node alone (the array as a checkerboard), so that its high node
+   follows the rail. An ``.ic`` on the high node would pin it away from the rail and feed current
+   into the rail through the pull-up in the operating point.
 
-   REG_EN rising with the rail that close to its level did not work at the cold corners. The
-   regulator's turn-on lifted the rail by up to 12 mV at ss 0 C, which the 20 nA sink needs more
-   than 6 us to remove, and 5 of 24 samples failed the settle check in a 12 us pass.
+   The DRV passes leave the array out. It is the last instance of the deck, so the regulator, the
+   rail and the column draw the same mismatch in every pass. At ff 100 C sample 1 the four DRV
+   waveforms were byte for byte the same as in a run without the array in any pass, and the
+   array's pass at 1.08 V, run twice, read 434.182 mV both times.
+
+   Two transient approaches were tried first and dropped, each with 12 us passes, because a pass of
+   the column's 80 us costs about 25 CPU-s with the array at ss 0 C. With REG_EN rising and the rail
+   5 mV above the column's level, the regulator's turn-on lifted the rail by up to 12 mV at ss 0 C,
+   which the 20 nA sink needs more than 6 us to remove, and 5 of 24 samples failed the settle check.
+   With REG_EN high from the start, both samples at sf 100 C still moved 5.7 to 9.3 mV over the last
+   5 us, and one of two at ss 100 C 0.33 mV. There the loop carries little current, and the array's
+   few nanoamps lower the level by about 20 mV (500.4 to 480.6 mV at 1.08 V, sf 100 C sample 1),
+   which the rail approaches slowly.
 
    ======== ===================== ===================== ============= ======== ============
    Corner   Level at 1.08 V       Level at 1.32 V       Worst guard   Sample   CPU a run
    ======== ===================== ===================== ============= ======== ============
-   ss 0 C   445.7 to 472.5 mV     445.6 to 472.5 mV     267.0 mV      3        12.7 to 15.4 s
-   ff 100 C 417.5 to 445.0 mV     418.8 to 446.3 mV     211.7 mV      14       11.4 to 16.5 s
+   ss 0 C   445.7 to 472.5 mV     445.6 to 472.5 mV     267.0 mV      3        13.3 to 57.5 s
+   ff 100 C 417.5 to 445.0 mV     418.8 to 446.3 mV     211.7 mV      14       11.1 to 22.1 s
    ======== ===================== ===================== ============= ======== ============
 
    Both smallest guards fall at 1.32 V. At ff 100 C the array lowers the level by 19.1 to 28.7 mV
    at 1.08 V and 22.6 to 38.5 mV at 1.32 V, and the worst guard drops from 239.8 mV to 211.7 mV.
-   At ss 0 C it moves the level by 0.03 mV at most, and the levels and the worst guard are those
-   of the column alone. The largest drift over the last 5 us was 0.085 mV (ss 0 C), and the
-   smallest signed margin of the column and the four probed array cells in the level passes was
-   417.1 mV (ff 100 C). CPU is the analysis time of all eight passes. In sample 1 at fs 100 C the
-   array lowers the level by 5.1 mV to 473.6 mV at 1.08 V and by 4.4 mV to 474.1 mV at 1.32 V, and
-   the guard is 186.8 mV (1.32 V). In sample 1 at sf 0 C the level is 473.4 and 473.3 mV and the
-   guard 350.7 mV (1.32 V). Figures from ``signoff sim signoff/rsram.toml drv`` with 32 samples
-   (``--corner ff --at temp=100`` and ``--corner ss --at temp=0``) and with 2 samples (``--corner
-   fs --at temp=100`` and ``--corner sf --at temp=0``) on the tree of commit 2e77bf2, schematic.
+   At ss 0 C the levels and the worst guard are those of the column alone. In sample 1 the guard
+   is 186.8 mV at fs 100 C (level 473.6 and 474.1 mV, 5.1 and 4.4 mV under the column's), 193.5 mV
+   at fs 0 C, 350.4 mV at sf 100 C and 350.7 mV at sf 0 C, all at 1.32 V. Every level pass drifted
+   by less than 0.1 uV over its last 5 us, and the smallest signed margin of the column and the
+   four probed array cells in the level passes was 417.2 mV (ff 100 C). CPU is the analysis time
+   of all eight passes, and its mean was 15.8 s at ff 100 C and 19.7 s at ss 0 C. The operating
+   point of the closed loop sets the spread. At ss 0 C sample 28 it took 2,546 iterations of gmin
+   stepping (41.5 CPU-s at 1.32 V) against about 100 in most samples, and 4 of the 32 runs there
+   took more than 22 s.
+   Figures from ``signoff sim signoff/rsram.toml drv`` with 32 samples (``--corner ff --at
+   temp=100`` and ``--corner ss --at temp=0``) and with 2 samples (``--corner fs,sf --at
+   temp=0,100``) on the tree of commit 27c5241, schematic.
 
 Timestep too small with the array on the rail
    The trial that first put the array on the rail held each of its cells through 1 MOhm on both
@@ -357,9 +369,9 @@ Timestep too small with the array on the rail
    with every array cell between its states (Q near 0.1 V and QB near 0.36 V for a stored 1), each
    cell fighting its holds, and VSS carried 193 uA instead of 0.4 uA. The first time step then
    failed with "timestep too small" on REG_EN, the first node of the circuit, not because of the
-   REG_EN edge. Preloading the cells by ``.ic`` on Q forces each into its state in the operating
-   point, and all 68 runs above went through. The operating point with 256 ``.ic`` nodes then took
+   REG_EN edge. Preloading each cell by ``.ic`` forces it into its state in the operating point,
+   and every run above went through. The operating point with 256 ``.ic`` nodes then took
    about 12.5 CPU-s at ss 0 C, most of each iteration going to the ``.ic`` rows under ngspice's
    SPARSE solver, after a plain Newton attempt that fails there in every pass. ``.option klu
-   noopiter`` brings it to 1.7 s and a whole run to about 14 s. It applies to the DRV passes too,
-   which moved the worst DRV of ff 100 C sample 1 by 0.02 mV against the former bench.
+   noopiter`` brings it to 1.7 s. It applies to the DRV passes too, which moved the worst DRV of
+   ff 100 C sample 1 by 0.02 mV against the former bench.

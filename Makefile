@@ -56,7 +56,7 @@ trim_levels:
 # Trim search, every process corner at 0 and 100 C, two simulations at once. Each sample of each
 # corner and temperature runs code 1, and higher codes only where the guard is short.
 trim:
-	signoff sim signoff/rsram.toml trim --corner tt,ss,ff,sf,fs --at temp=0,100 --samples $(TRIM_SAMPLES) -j 2 --out build/trim
+	signoff sim signoff/rsram.toml trim --corner tt,ss,ff,sf,fs --at temp=0,100 --samples $(TRIM_SAMPLES) -j $(JOBS) --out build/trim
 	$(PYTHON) benches/trim.py collect build/trim --samples $(TRIM_SAMPLES) --trim $(TRIM_SPICE) --record $(TRIM_RECORD) \
 		--command "make trim TRIM_SAMPLES=$(TRIM_SAMPLES)"
 

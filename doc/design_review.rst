@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had only the specification and
 the plan, and again later with three more cases. After the whole macro worked at every corner, the
 schematic macro was read and rerun at corners, and the resulting plan changes were reviewed once more
-(R and A rows). R2 to R5 and R8 are not closed in this revision and stand in the pending list. Each finding below was shown with a concrete failing
+(R and A rows). Each finding below was shown with a concrete failing
 case. The table gives the fix that the design carries and the bench or test that covers it. A bench
 named here prints the figure at every corner that its row runs.
 
@@ -43,7 +43,8 @@ named here prints the figure at every corner that its row runs.
        rail climbs with nothing to pull it down.
      - serious
      - The 20 nA sink exceeds the header's leakage at every corner, so the pass always conducts.
-     - ``stability`` prints ``pass_current_na``, which must stay above half the sink current.
+     - ``stability`` prints ``pass_current_na``, which the row ``regulator_pass_current`` holds
+       between 10 and 400 nA at every corner, 0 and 100 C.
    * - DR5
      - ACC_EN and SLP_BL change inside the word-line phase, so the access at the SLEEP edge gets a
        runt word line, and an access held while READY was low runs at the WAKE to ACTIVE edge.
@@ -125,6 +126,59 @@ named here prints the figure at every corner that its row runs.
      - ``retention``, ``retention_low``, ``wake`` and ``sleep_current`` print ``margin_mv``, the
        smallest signed cell margin over the run. The failing case reruns as ``retention_low`` at ss
        1.08 V.
+   * - R2
+     - 16 mismatch samples of the regulator's operating point at code 1 gave a level sigma of
+       18 to 20 mV at ff 100 C and ss 0 C, about one trim step, from the 0.15/0.13 um mirror PMOS.
+       The DRV guard subtracted the worst DRV from the nominal level of the code.
+     - serious
+     - Mirror 1.2/0.13 um and pass device 4.8 um, so the pass-to-mirror ratio stays 4, input pair
+       doubled and the tail raised from 3 to 6 units for the added gate capacitance (A3). The
+       sigma is now 8.2 mV at ff 100 C and 7.3 mV at ss 0 C. A drv run holds the regulator, the
+       rail, a 16-cell column and the array, and takes the level of its own mismatch sample at
+       VDDR 1.08 and 1.32 V, at the load of the whole array.
+     - ``drv`` prints both sampled levels beside ``guard_mv``; ``stability`` prints the phase
+       margin at the new sizes at every corner, 0 and 100 C.
+   * - R3
+     - READY rose one cycle after the header turned on, while at ss 1.08 V 0 C VCELL was still at
+       1.029 V 9.3 ns later.
+     - serious
+     - Header 40 um (was 24 um) with a 2 um gate pull-down. VCELL is within 30 mV of VDDR 6.9 ns
+       after the header turns on at ss, 3.1 ns before the edge that raises READY. A second WAKE
+       cycle was not an option, because it breaks the 30 ns wake limit.
+     - ``wake`` prints ``restore_ns`` and ``restore_margin_ns`` at every corner, held at 2 ns or
+       more by the row ``wake_restore_margin``.
+   * - R4
+     - The trim step is proportional to absolute temperature, because each code scales the
+       feedback side of the input pair, which shifts the level by n Vt ln 2 in weak inversion.
+     - minor
+     - Not made flat in this revision. The resized pair (R2) gives steps of 19.6 mV at ss 0 C to
+       27.1 mV at fs 100 C, outside 25 mV within 3 mV at 0 C. A flat step needs a trim that is not
+       a ratio of weak-inversion devices, for example a divider in the reference path, which is
+       more than a small change. The measured level of every code at 0, 27 and 100 C is published
+       in the README and ``doc/trim_levels.rst``, and the deviation stands in the pending list.
+     - ``make trim_levels`` runs ``stability`` at every corner, 0, 27 and 100 C and every code.
+   * - R5
+     - At ff 100 C with code 3 the stability operating point held the rail at 0.454 V with 27.8 uA
+       of pass current and a phase margin of -16 deg. Every cell held at 0 through its hold on Q
+       alone had settled the other way. At ff 0 C with code 2 it hung in gmin stepping.
+     - minor
+     - The bench holds both nodes of every cell and starts Newton from the nominal level. The
+       failing case now gives 0.489 V, 276 nA and 66 deg. The drv bench and the trim search take
+       the level after REG_EN rises in a transient, and with the array from an operating point
+       started at that level and held for 8 us.
+     - The row ``regulator_pass_current`` fails the stability bench outside 10 to 400 nA.
+   * - R8
+     - With the clock stopped low in DISCHARGE, DIS stayed high and the clamp was no floor. VCELL
+       fell to 0.304 V at ff 1.08 V 100 C, and the regulator drove 12.5 to 13.2 uA from VDDR
+       through the clamp.
+     - serious
+     - The discharge switch takes its gate from DIS and a timer of kit devices (1 pF MIM charged
+       through about 95 kOhm of rhigh), so the pulse ends by itself after 26 ns at ff 1.08 V 100 C
+       and 83 ns at ss 1.32 V, while a running clock still ends it after 40 ns. The timer tracks
+       the clamp, being shortest where the clamp is fastest.
+     - ``discharge`` holds DIS high for 20 us and then releases it, at every corner and both
+       supplies. The rows ``discharge_floor`` (at most 15 mV below the level) and
+       ``discharge_stuck_current`` (at most 20 nA over the settled retention current) hold it.
    * - R6
      - ``drv.py`` took trim code 1 when ``design/trim.spice`` was missing, and a test kept that.
      - minor
@@ -153,6 +207,20 @@ named here prints the figure at every corner that its row runs.
      - serious
      - Each function run preloads the inverse of its pattern, so that every write flips its cell.
      - ``function`` at every corner and both patterns.
+   * - A3
+     - A level sigma of 5 mV needs 30 to 55 times the mirror area. Widening the mirror alone drops
+       the level about 45 mV, scaling the pass device triples the gate node's capacitance and
+       longer L raises V_A and breaks the loop.
+     - serious
+     - The target is about 10 mV, with short L, the pass-to-mirror ratio kept and the tail raised
+       with the gate capacitance (R2).
+     - ``stability`` and ``drv``.
+   * - A4
+     - The plan sent a release in DISCHARGE through a cycle with DIS low, 30.4 ns against 30 ns.
+     - serious
+     - As built: BLOCK, OPEN and DISCHARGE go straight to WAKE, and the header gate is HDR_OFF OR
+       DIS (DR14).
+     - ``wake`` releases SLEEP in each state.
    * - A5
      - An unsigned margin reads the same before and after a flip.
      - minor

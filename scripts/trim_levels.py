@@ -42,7 +42,7 @@ def collect(folders):
     """Levels in volts, keyed by (process, temperature, code), from every stability run under the folders."""
     levels = {}
     for folder in folders:
-        runs = sorted(Path(folder).glob("spec/stability/*/post.log"))
+        runs = sorted(Path(folder).glob("spec/stability/*/stability.params"))
         if not runs:
             raise InputError(f"{folder}: no stability run")
         for log in runs:
@@ -66,24 +66,28 @@ def steps(row):
     return [(upper - lower) * 1e3 for lower, upper in zip(row, row[1:])]
 
 
-def table(levels, temperatures):
+def table(levels, temperatures, markdown=False):
     missing = [(process, temperature, code) for process in PROCESSES for temperature in temperatures
                for code in CODES if (process, temperature, code) not in levels]
     if missing:
         process, temperature, code = missing[0]
         raise InputError(f"no level for {process} {temperature:g} C code {code} ({len(missing)} missing)")
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Temperature"]
-    lines += [f"     - Code {code} (V)" for code in CODES]
-    lines += ["     - Smallest step (mV)", "     - Largest step (mV)"]
-    all_steps = []
+    heads = ["Corner", "Temperature"] + [f"Code {code} (V)" for code in CODES] + ["Smallest step (mV)", "Largest step (mV)"]
+    rows, all_steps = [], []
     for process in PROCESSES:
         for temperature in temperatures:
             row = [levels[(process, temperature, code)] for code in CODES]
             found = steps(row)
             all_steps += found
-            lines += [f"   * - {process}", f"     - {temperature:g} C"]
-            lines += [f"     - {level:.4f}" for level in row]
-            lines += [f"     - {min(found):.1f}", f"     - {max(found):.1f}"]
+            rows.append([process, f"{temperature:g} C"] + [f"{level:.4f}" for level in row]
+                        + [f"{min(found):.1f}", f"{max(found):.1f}"])
+    if markdown:
+        lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+        lines += ["| " + " | ".join(row) + " |" for row in rows]
+    else:
+        lines = [".. list-table::", "   :header-rows: 1", ""]
+        for row in [heads] + rows:
+            lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
     return "\n".join(lines) + "\n", min(all_steps), max(all_steps)
 
 
@@ -91,10 +95,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="output folders of signoff sim of the stability bench")
     parser.add_argument("--temps", default="0,27,100", help="temperatures that every corner must have")
+    parser.add_argument("--markdown", action="store_true", help="a Markdown table instead of reStructuredText")
     arguments = parser.parse_args(argv)
     try:
         temperatures = [float(value) for value in arguments.temps.split(",")]
-        text, least, greatest = table(collect(arguments.folders), temperatures)
+        text, least, greatest = table(collect(arguments.folders), temperatures, arguments.markdown)
     except (InputError, ValueError) as error:
         print(f"trim_levels.py: {error}", file=sys.stderr)
         return 1

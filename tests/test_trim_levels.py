@@ -14,7 +14,7 @@ def write_run(folder, process, temperature, code, level, nominal=None):
     run = Path(folder) / "spec" / "stability" / f"{process}_temp_{temperature:g}_trim_code_{code}.0"
     run.mkdir(parents=True)
     nominal = trim_levels.nominal(code) if nominal is None else nominal
-    (run / "post.log").write_text(f"phase_margin_deg = 60\ndc_level_v = {level}\nlevel_v = {nominal}\n")
+    (run / "stability.params").write_text(f"phase_margin_deg = 60\ndc_level_v = {level}\nlevel_v = {nominal}\n")
     return run
 
 
@@ -39,6 +39,12 @@ class TrimLevels(unittest.TestCase):
         self.assertAlmostEqual(greatest, 20.0, places=6)
         self.assertIn("0.4600", text)
 
+    def test_markdown_row(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_all(folder, step_mv=20.0)
+            text, _, _ = trim_levels.table(trim_levels.collect([folder]), TEMPERATURES, markdown=True)
+        self.assertIn("| ss | 100 C | 0.4000 | 0.4200 | 0.4400 | 0.4600 | 20.0 | 20.0 |", text)
+
     def test_smallest_and_largest_step_in_either_place(self):
         for process, code in (("tt", 1), ("fs", 2)):
             with tempfile.TemporaryDirectory() as folder:
@@ -59,7 +65,7 @@ class TrimLevels(unittest.TestCase):
         for text in ("dc_level_v = high\nlevel_v = 0.4125\n", "level_v = 0.4125\n", "dc_level_v 0.41\n"):
             with tempfile.TemporaryDirectory() as folder:
                 run = write_run(folder, "tt", 0.0, 0, 0.41)
-                (run / "post.log").write_text(text)
+                (run / "stability.params").write_text(text)
                 with self.assertRaises(trim_levels.InputError):
                     trim_levels.collect([folder])
 

@@ -308,9 +308,10 @@ Level at the column's load
    level 22.5 to 36.8 mV lower at 1.32 V and 19.1 to 28.1 mV lower at 1.08 V in 25 samples at
    ff 100 C. The smallest guard of those 25 was 212.5 mV, against 239.8 mV with the column alone.
    The same comparison gave 13 mV with a 2.4 um pass device (ratio 2, on the tree of commit
-   da40b86) and 8 mV with the former sizing (commit 61bb92f with this bench). The trial is not
-   kept in the bench, because its level passes cost about 20 CPU-s each against 2, and 7 of 32
-   samples stopped with "timestep too small" on REG_EN within the first 100 ns. Figures from
+   da40b86) and 8 mV with the former sizing (commit 61bb92f with this bench). The trial's level
+   passes cost about 20 CPU-s each against 2, and 7 of 32 samples stopped with "timestep too
+   small" on REG_EN within the first 100 ns. The next two notes give the cause and the bench that
+   now loads the level passes with the array. Figures from
    ``signoff sim signoff/rsram.toml drv --corner ff --at temp=100``, 32 samples, with and without
    ``--at array=1`` (the trial) on the tree of commit e5acffb, schematic.
 

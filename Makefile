@@ -62,9 +62,9 @@ trim:
 	$(PYTHON) benches/trim.py collect build/trim --samples $(TRIM_SAMPLES) --trim $(TRIM_SPICE) --record $(TRIM_RECORD) \
 		--command "make trim TRIM_SAMPLES=$(TRIM_SAMPLES)"
 
-# block benches at the crossings of the corners, two simulations at once, into doc/corners.rst
+# block benches at the crossings of the corners, JOBS simulations at once, into doc/corners.rst
 crossings: seq
-	$(PYTHON) scripts/crossings.py --out build/crossings --table doc/corners.rst -j 2
+	$(PYTHON) scripts/crossings.py --out build/crossings --table doc/corners.rst -j $(JOBS)
 
 pending:
 	cat signoff/pending

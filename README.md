@@ -31,12 +31,14 @@ which is what lets the rail go this low.
 | rs_array | `design/rs_array.spice`, typed out by `design/rs_array.py` | 16 x 16 cells with estimated wire loads |
 | rs_rowdec | `design/rs_rowdec.spice` | input latches open only while CLK and CLKD are low, predecode, word-line drivers gated by CLK AND CLKD, column bus |
 | rs_column | `design/rs_column.spice` | RBL precharge, skewed-inverter sense, output latch open only on reads, DIN latch, write driver, sleep clamps |
-| rs_rail | `design/rs_rail.spice` | PMOS header with its HDR_OFF OR DIS interlock, diode-clamped discharge stack, 10 pF MIM decap |
-| rs_reg | `design/rs_reg.spice` | five-transistor OTA, PMOS pass device, 2 x IBIAS rail sink, 2-bit trim |
+| rs_rail | `design/rs_rail.spice` | 40 um PMOS header with its HDR_OFF OR DIS interlock, diode-clamped discharge stack whose switch follows DIS through a self-timed pulse, 10 pF MIM decap |
+| rs_reg | `design/rs_reg.spice` | five-transistor OTA with a 1.2/0.13 um mirror and a 6 x IBIAS tail, 4.8 um PMOS pass device, 2 x IBIAS rail sink, 2-bit trim |
 | rsram_seq | `rtl/rsram_seq.sv`, synthesised by `make` to `build/rsram_seq.spice` | sleep and wake sequencer on sg13g2_stdcell |
 | rsram | `design/rsram.spice` | the macro, with the wire loads between blocks |
 
-The trim code for each process corner is in `design/trim.spice`. The design review and its
+The trim code for each process corner is in `design/trim.spice`, which `make trim` writes (its
+record is `doc/trim.rst`), and the measured level of every code is in `doc/trim_levels.rst`. The
+block benches at the crossings of the corners are tabulated in `doc/corners.rst`. The design review and its
 coverage are in `doc/design_review.rst`, and the failures met while designing in
 `doc/design_notes.rst`.
 
@@ -51,7 +53,7 @@ coverage are in `doc/design_review.rst`, and the failures met while designing in
 | SLEEP | in | Synchronous. High requests retention, low requests wake. |
 | RSTN | in | Asynchronous assert, synchronous release. Reset leaves the macro waking. |
 | READY | out | High while accesses are accepted. |
-| TRIM0, TRIM1 | in | Static. Rail level = VREF + 25 mV x (TRIM - 1.5). |
+| TRIM0, TRIM1 | in | Static. Rail level = VREF + 25 mV x (TRIM - 1.5) nominally. The step grows with temperature, from about 20 mV at 0 C to 27 mV at 100 C (table below). |
 | VREF | in | 0.450 V through 10 kOhm. |
 | IBIAS | in | 10 nA into the regulator's NMOS diode. |
 | VDD, VDDR, VSS | supply | VDDR feeds the header, the regulator and the cell n-wells, so retention current can be measured apart from the periphery. |
@@ -112,6 +114,32 @@ At tt 27 C the rail is still falling through the 40 us settle window of the benc
 over the last 10 us), so the asleep figure there is a little high. A bias that tracks the array's
 leakage would move the break-even point, and would need its own review.
 
+### Trim levels
+
+Each trim code scales the feedback side of the regulator's input pair, which moves the level by
+n Vt ln 2 in weak inversion, so the step grows with absolute temperature. It does not stay within
+25 mV plus or minus 3 mV from 0 to 100 C, so we publish the measured levels instead (operating points of
+the stability bench at the nominal sample, schematic, `make trim_levels` on the tree of commit
+f4e4f24). The pending list keeps the deviation.
+
+| Corner | Temperature | Code 0 (V) | Code 1 (V) | Code 2 (V) | Code 3 (V) | Smallest step (mV) | Largest step (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 C | 0.4226 | 0.4427 | 0.4629 | 0.4831 | 20.1 | 20.2 |
+| tt | 27 C | 0.4203 | 0.4423 | 0.4643 | 0.4863 | 22.0 | 22.0 |
+| tt | 100 C | 0.4133 | 0.4401 | 0.4670 | 0.4938 | 26.8 | 26.9 |
+| ss | 0 C | 0.4230 | 0.4426 | 0.4623 | 0.4820 | 19.6 | 19.7 |
+| ss | 27 C | 0.4207 | 0.4422 | 0.4637 | 0.4852 | 21.5 | 21.5 |
+| ss | 100 C | 0.4155 | 0.4420 | 0.4684 | 0.4949 | 26.4 | 26.5 |
+| ff | 0 C | 0.4227 | 0.4429 | 0.4632 | 0.4835 | 20.2 | 20.3 |
+| ff | 27 C | 0.4201 | 0.4422 | 0.4643 | 0.4863 | 22.0 | 22.1 |
+| ff | 100 C | 0.4088 | 0.4357 | 0.4625 | 0.4894 | 26.8 | 26.9 |
+| sf | 0 C | 0.4230 | 0.4429 | 0.4628 | 0.4828 | 19.9 | 19.9 |
+| sf | 27 C | 0.4210 | 0.4427 | 0.4644 | 0.4862 | 21.7 | 21.8 |
+| sf | 100 C | 0.4218 | 0.4471 | 0.4729 | 0.4986 | 25.4 | 25.7 |
+| fs | 0 C | 0.4225 | 0.4427 | 0.4630 | 0.4833 | 20.2 | 20.3 |
+| fs | 27 C | 0.4199 | 0.4420 | 0.4641 | 0.4862 | 22.1 | 22.1 |
+| fs | 100 C | 0.4096 | 0.4367 | 0.4637 | 0.4907 | 27.0 | 27.1 |
+
 ## Setting up and testing
 
 The project needs the `signoff` command, ngspice, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`.
@@ -128,7 +156,11 @@ netlist and bench stimuli from their scripts. `make test` runs the project's own
 with a count of passes and failures. `make signoff` runs `signoff run signoff/rsram.toml`, and
 `.ci/run` does all of this the way CI does, printing the pending list, the wall time of each
 sign-off run and the CPU time of each of its runs. `make sleep_typical` runs the sleep bench at the
-typical corner, 27 and 100 C, which no row asks for (about 4 CPU minutes a run).
+typical corner, 27 and 100 C, which no row asks for (about 4 CPU minutes a run). Three more targets
+run outside CI: `make trim` searches the trim code of each process corner over 32 mismatch samples
+at 0 and 100 C and writes `design/trim.spice` and `doc/trim.rst`, `make trim_levels` writes the
+level table above, and `make crossings` runs the block benches at the crossings of the corners into
+`doc/corners.rst`. `JOBS=N` sets how many simulations run at once.
 
 ## Benches
 

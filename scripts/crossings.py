@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 BENCH_CONFIG = "signoff/rsram.toml"
-BENCHES = ["column", "rowdec", "seq", "rail", "stability", "drv"]
+BENCHES = ["column", "rowdec", "seq", "rail", "stability", "drv", "discharge"]
 
 # bounds from the specification's rows and the regulator's level budget
 BOUNDS = {
@@ -28,6 +28,10 @@ BOUNDS = {
     "stability.phase_margin_deg": (45, None),
     "stability.level_error_mv": (-15, 15),
     "drv.guard_mv": (100, None),
+    "stability.pass_current_na": (10, 400),
+    "discharge.below_level_mv": (None, 15),
+    "discharge.stuck_excess_na": (None, 20),
+    "discharge.margin_mv": (0, None),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -136,7 +140,7 @@ def table(heads, rows):
 def simulate(corner, out, cores):
     folder = out / corner["name"]
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner["name"], "--at", f"temp={corner['temp']}",
-               "--samples", "0", "-j", str(cores), "--out", str(folder)]
+               "--at", f"vdd={corner['vdd']}", "--samples", "0", "-j", str(cores), "--out", str(folder)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"{corner['name']}.log").write_text(done.stdout + done.stderr)
     # signoff sim exits with 1 when a run failed or a row missed, which the table shows, and with 2

@@ -24,10 +24,10 @@ drv: data retention voltage of 16 cells against the level of their own regulator
 .param start={level + 0.06}
 .param rail_start=0.5
 
-* KLU, and gmin stepping without a plain Newton attempt first, take the operating point with the
-* array from about 12.5 to 1.7 CPU-s at ss 0 C. With SPARSE the 256 .ic nodes took most of each
-* iteration, and the plain attempt fails there in every pass anyway.
-.option klu noopiter
+* KLU, because with SPARSE the 256 .ic nodes of the array took most of each operating point.
+* noopiter cut that point further but stopped one ramp pass at sf 0 C with "timestep too small"
+* as a cell flipped near 90 mV of rail, and an option cannot be taken back between passes.
+.option klu
 
 * retention supply and n-well, run at both ends of the VDDR range
 .param nwell=1.08

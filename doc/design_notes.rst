@@ -492,3 +492,13 @@ Timestep too small with the array on the rail
    SPARSE solver, after a plain Newton attempt that fails there in every pass. ``.option klu
    noopiter`` brings it to 1.7 s. It applies to the DRV passes too, which moved the worst DRV of
    ff 100 C sample 1 by 0.02 mV against the former bench.
+
+Timestep too small in a ramp pass at sf 0 C
+   The first whole ``make trim`` (320 runs on the tree of commit ef4852c) stopped in one sample,
+   sf 0 C sample 29, in the DRV ramp at 1.32 V and a stored 1, with "timestep too small" on a
+   storage node 8.24 s into the ramp, with the rail near 90 mV, where a cell was flipping. The same
+   deck went through with ``.option klu`` alone, and also with SPARSE and noopiter, and gave the
+   same DRV within 0.2 mV (113.7 and 120.0 mV, guard 317.6 mV at code 1), so noopiter with KLU was
+   the cause. An option set in one pass stays set after ``reset``, so it cannot be kept to the
+   array's operating point alone. The deck now uses KLU without noopiter, which costs about 10 CPU-s
+   more in the operating point with the array at sf 0 C, and ``make trim`` was run again.

@@ -15,6 +15,9 @@ CONFIG = "benches/crossings.toml"
 BENCH_CONFIG = "signoff/rsram.toml"
 BENCHES = ["column", "rowdec", "seq", "rail", "stability", "drv", "discharge"]
 
+# benches whose rows sweep the supply, so the crossing's supply is named for them alone
+SUPPLY_BENCHES = ["discharge"]
+
 # bounds from the specification's rows and the regulator's level budget
 BOUNDS = {
     "column.errors": (None, 0),
@@ -137,12 +140,13 @@ def table(heads, rows):
     return [rule, line(heads), rule, *map(line, rows), rule]
 
 
-def simulate(corner, out, cores):
-    folder = out / corner["name"]
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner["name"], "--at", f"temp={corner['temp']}",
-               "--at", f"vdd={corner['vdd']}", "--samples", "0", "-j", str(cores), "--out", str(folder)]
+def simulate(corner, out, cores, benches, name, supply=False):
+    folder = out / name
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner["name"], "--at", f"temp={corner['temp']}",
+               *(["--at", f"vdd={corner['vdd']}"] if supply else []), "--samples", "0", "-j", str(cores),
+               "--out", str(folder)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / f"{corner['name']}.log").write_text(done.stdout + done.stderr)
+    (out / f"{name}.log").write_text(done.stdout + done.stderr)
     # signoff sim exits with 1 when a run failed or a row missed, which the table shows, and with 2
     # when it could not start.
     if done.returncode not in (0, 1):
@@ -155,15 +159,18 @@ def gather(corners, out, cores):
     if missing := [bench for bench in BENCHES if bench not in entries]:
         raise CrossingError(f"{BENCH_CONFIG} has no bench {missing[0]}")
     results = {}
+    plain = [bench for bench in BENCHES if bench not in SUPPLY_BENCHES]
     for corner in corners:
-        folder, output = simulate(corner, out, cores)
-        for bench in BENCHES:
-            said, failed = summary(output, bench, corner["name"])
-            if failed:
-                results[bench, corner["name"]] = ([], {}, said)
-            else:
-                names, values = run_figures(folder, bench, entries[bench])
-                results[bench, corner["name"]] = (names, values, "")
+        runs = [(plain, simulate(corner, out, cores, plain, corner["name"])),
+                (SUPPLY_BENCHES, simulate(corner, out, cores, SUPPLY_BENCHES, corner["name"] + "_supply", supply=True))]
+        for benches, (folder, output) in runs:
+            for bench in benches:
+                said, failed = summary(output, bench, corner["name"])
+                if failed:
+                    results[bench, corner["name"]] = ([], {}, said)
+                else:
+                    names, values = run_figures(folder, bench, entries[bench])
+                    results[bench, corner["name"]] = (names, values, "")
     return results
 
 

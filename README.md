@@ -62,7 +62,7 @@ coverage are in `doc/design_review.rst`, and the failures met while designing in
 
 Every figure below comes from schematic simulation in ngspice on the kit's models, with junction
 areas and estimated wire loads, and was printed by `signoff run signoff/rsram.toml` in
-the whole `.ci/run` of commit 3138704 on a clean clone, 2026-12-24. No figure comes from the model or an
+the whole `.ci/run` of commit d490e36 on a clean clone, 2026-12-25. No figure comes from the model or an
 extracted layout yet. "Worst" is the worst value over the row's corners and conditions. The function
 and retention rows run the checkerboard (pattern 0) and its inverse (pattern 1) as separate runs.
 
@@ -71,44 +71,51 @@ and retention rows run the checkerboard (pattern 0) and its inverse (pattern 1) 
 | function_typical: each pattern written over its inverse and read back | 0 bits | 0 bits | tt, both patterns | met |
 | function_corners | 0 bits | 0 bits | all five corners, both patterns | met |
 | retention_errors: each pattern held, woken and read back | 0 bits | 0 bits | all corners, 1.08 and 1.32 V, both patterns | met |
-| retention_settled_hold: held within 20 mV of the level before wake | at least 1 us | 55.03 us | ss 1.32 V | met |
-| drv_guard: trimmed level less the worst DRV of a 16-cell column | at least 100 mV | 212.1 mV | ff 100 C, sample 27 of 32 | met |
+| retention_settled_hold: held within 20 mV of the level before wake | at least 1 us | 40.61 us | ss 1.32 V | met |
+| drv_guard: the regulator's own level in the same mismatch sample, at the array's load, less the worst DRV of a 16-cell column | at least 100 mV | 207.4 mV | ff 100 C, sample 3 of 32 | met |
 | wake_time: SLEEP release to READY | at most 30 ns | 19.99 ns | ss | met |
 | wake_first_read: errors in the first read after READY | 0 bits | 0 bits | all corners | met |
 | read_access: clock rise to DOUT | at most 6 ns | 2.39 ns | ss 0 C (schematic array) | met on the schematic; the row names the extracted array, not drawn yet |
-| sleep_ratio: sleep current over the array's leakage at 1.2 V | at most 0.5 | 0.289 | ff 1.32 V 100 C | met |
-| active_power: alternating reads and writes at 100 MHz | at most 500 uW | 233.6 uW | tt | met |
-| regulator_phase_margin | at least 45 deg | 61.1 deg | ff 100 C | met |
+| sleep_ratio: sleep current over the array's leakage at 1.2 V | at most 0.5 | 0.344 | ff 1.32 V 100 C | met |
+| active_power: alternating reads and writes at 100 MHz | at most 500 uW | 233.5 uW | tt | met |
+| regulator_phase_margin | at least 45 deg | 70.9 deg | ff 100 C | met |
 | retention_trim_lower (stretch): retention one trim step below the chosen code | 0 bits | 0 bits | all corners, 1.08 and 1.32 V | met (stretch) |
+| regulator_pass_current (own row): pass current at the stability operating point | 10 to 400 nA | 19.5 to 246.6 nA | ss 100 C, ff 100 C | met |
+| wake_restore_margin (own row): VCELL within 30 mV of VDDR before the edge that raises READY | at least 2 ns | 2.98 ns | ss | met |
+| discharge_floor (own row): lowest rail below the level with DIS held high 20 us on a stopped clock | at most 15 mV | 3.4 mV | ff 1.08 V | met |
+| discharge_stuck_current (own row): VDDR current with DIS held high, over the settled retention current | at most 20 nA | 0.69 nA | ss 1.08 V | met |
 | model_standby, break_even (stretch), sequencer_bench, sequencer_reset, sequencer_routing, sequencer_setup, sequencer_hold, latchup_tie_distance, wide_metal_spacing | | not measured | | pending: their benches are not built yet |
 
-The low-trim stretch row counts the cells that have lost their state at the cell nodes after wake,
-plus the wrong DOUT bits of two rows read back (rows 0 and 15). Every binding retention row reads all
-sixteen rows back.
+With code 1 at every corner (`make trim`), the stretch row runs code 0 everywhere and holds every
+cell. The low-trim stretch row counts the cells that have lost their state at the cell nodes after
+wake, plus the wrong DOUT bits of two rows read back (rows 0 and 15). Every binding retention row
+reads all sixteen rows back.
 
 Figures printed beside the rows in the same run, for the findings of the design review: rail at the
-end of DISCHARGE 0.479 V at its lowest (ff 1.08 V) against a level of 0.4375 V; lowest rail in the
-hold 0.429 V (ff 1.08 V); level error at wake -8.4 mV at worst (ff 1.08 V); overshoot after the
-rail's minimum at most 0.32 mV; in sleep at ff 100 C, 0.347 uA on VDDR with 0.011 uA of bias against
-1.20 uA awake, and 2.42 uA of periphery leakage on VDD, which the row leaves out. The stability
-bench prints the pass current and the tail drain voltage at every corner and temperature.
+end of the self-timed discharge 0.540 V at its lowest (ff 1.08 V) against a level of 0.4375 V; lowest
+rail in the hold 0.434 V (ff 1.08 V); level error at wake from -3.3 mV (ff 1.08 V) to +5.4 mV (sf);
+overshoot after the rail's minimum at most 0.10 mV; VCELL restored 7.02 ns after the header turns on
+at ss, 2.98 ns before READY; in sleep at ff 100 C, 0.422 uA on VDDR with 0.011 uA of bias against
+1.23 uA awake, and 2.43 uA of periphery leakage on VDD, which the row leaves out. The stability
+bench prints the pass current and the tail drain voltage at every corner and temperature, and the
+drv bench each sample's level at 1.08 and 1.32 V (417.6 to 453.8 mV at code 1).
 
 Every bench that holds cells prints `margin_mv`, the smallest signed margin (Q - QB) of probed cells
 over the run, with the sign of the stored value, so it turns negative on a flip. Its lowest value
-was 428.8 mV in retention (ff 1.08 V), 401.9 mV in the low-trim bench (ff 1.08 V, taken on a 1 us
-grid of all 256 cells), 430.3 mV in wake and 429.6 mV in sleep_current (both ff).
+was 433.9 mV in retention (ff 1.08 V), 407.1 mV in the low-trim bench (ff 1.08 V, taken on a 1 us
+grid of all 256 cells), 435.4 mV in wake and 434.8 mV in sleep_current (both ff).
 
 ### Where sleep pays
 
 The sleep row is specified at ff 100 C, where the array leaks most. At the typical corner the
-regulator's own current (about 11 nA of bias plus the tail and the 20 nA rail sink) weighs far more
+regulator's own current (about 11 nA of bias plus the 60 nA tail and the 20 nA rail sink) weighs far more
 against a small array leakage, so at room temperature sleep costs more than staying awake:
 
 | Corner | Array awake at 1.2 V | Array and regulator asleep | Sleep ratio | Source |
 |---|---|---|---|---|
 | tt 27 C | 0.0110 uA | 0.0438 uA | 3.97 | `signoff sim` at tt, 27 and 100 C, tree of commit cb2e75c, schematic |
 | tt 100 C | 0.179 uA | 0.113 uA | 0.63 | `signoff sim` at tt, 27 and 100 C, tree of commit cb2e75c, schematic |
-| ff 100 C, 1.32 V | 1.20 uA | 0.347 uA | 0.289 | `.ci/run` of commit 3138704, schematic |
+| ff 100 C, 1.32 V | 1.23 uA | 0.422 uA | 0.344 | `.ci/run` of commit d490e36, schematic |
 
 At tt 27 C the rail is still falling through the 40 us settle window of the bench (0.492 V, 21 mV
 over the last 10 us), so the asleep figure there is a little high. A bias that tracks the array's
@@ -181,22 +188,24 @@ once let every stored 1 turn over unseen (design notes).
 A clock cycle of the whole macro costs about as much CPU with or without an access, so the budget is
 counted in cycles. Each bench prints `cpu_s`, the CPU time of its analyses on one thread (netlist
 parsing, about 6 s, is left out), and `.ci/run` lists it for every run. The figures below come from
-the `.ci/run` of commit 3138704, with eight runs side by side on eight cores.
+the `.ci/run` of commit d490e36, with eight runs side by side on eight cores.
 
 | Bench | Rows | Edges a run | Runs in CI | CPU time of one run |
 |---|---|---|---|---|
-| `function` | function_typical, function_corners | 34 | 10 | 7.4 to 7.8 min at tt, 8.1 min at worst (ss) |
-| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 6.4 to 6.9 min at tt, 13.9 min at ss 1.32 V |
-| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.6 to 4.1 min at tt, 6.8 min at ss 1.32 V |
-| `wake` | wake_time, wake_first_read | 32 and a 150 us hold | 5 | 7.9 min at tt |
-| `read_access` | read_access | 6 | 2 | 1.8 min (ss 0 C), 1.7 min (ss 100 C) |
-| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 3.6 min (ff) |
-| `active_power` | active_power | 21 | 1 | 5.2 min at tt |
-| `stability` | regulator_phase_margin | operating point and .ac | 10 | about 7 s of wall time (tt 27 C, `signoff sim`) |
-| `drv` (block bench of 16 cells, one mismatch sample) | drv_guard | slow rail ramp | 128 | about 4 s of wall time a sample, both n-well supplies (`signoff sim`, ss 0 C) |
+| `function` | function_typical, function_corners | 34 | 10 | 6.2 to 7.8 min, 7.7 min at worst (ss) |
+| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 6.4 to 7.9 min, 16.4 min at ss 1.32 V |
+| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.2 to 6.4 min |
+| `wake` | wake_time, wake_first_read, wake_restore_margin | 32 and a 150 us hold | 5 | 6.4 to 7.5 min |
+| `read_access` | read_access | 6 | 2 | 1.8 min (ss 0 C), 1.5 min (ss 100 C) |
+| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 3.5 min (ff) |
+| `active_power` | active_power | 21 | 1 | 4.7 min at tt |
+| `stability` | regulator_phase_margin, regulator_pass_current | operating point and .ac | 10 | about 7 s of wall time (tt 27 C, `signoff sim`) |
+| `drv` (16-cell column, regulator, rail and array, one mismatch sample) | drv_guard | level passes and a slow rail ramp | 128 | 11 to 58 CPU-s of analysis, mean 16 to 20 s (`signoff sim`, ff 100 C and ss 0 C) |
+| `discharge` (rail, regulator and array) | discharge_floor, discharge_stuck_current | 20 us with DIS held high, 10 us after | 10 | 20 to 34 CPU-s |
 
-The macro runs took 324 CPU minutes in all, and the whole `.ci/run` took 45 minutes (2709 s; the
-signoff run 2698 s) on eight cores. The runs at ss 1.32 V take about twice the CPU of the other
+The macro runs took 332 CPU minutes in all, and the whole `.ci/run` took 54 minutes (3252 s; the
+signoff run 3232 s) on eight cores, with `make crossings` running on one more core beside it for 33
+of them. The planted fault took 19 s. The runs at ss 1.32 V take about twice the CPU of the other
 corners, with as many time points but about eight Newton iterations each (design notes).
 
 The block benches in `benches/blocks/` (column, rowdec, seq, rail) were used to design each block

@@ -11,6 +11,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from trim import TrimError, git_commit  # noqa: E402
 CONFIG = "benches/crossings.toml"
 BENCH_CONFIG = "signoff/rsram.toml"
 BENCHES = ["column", "rowdec", "seq", "rail", "stability", "drv", "discharge"]
@@ -241,15 +243,6 @@ def document(corners, results, command, when, commit):
     return "\n".join(lines)
 
 
-def git_commit():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise CrossingError("git cannot name the commit of this run") from None
-    return commit + " with uncommitted changes" * bool(dirty)
-
-
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/crossings", help="folder for the runs")
@@ -261,7 +254,10 @@ def main(argv):
         corners = crossing_corners(ROOT / CONFIG)
         out = ROOT / args.out
         out.mkdir(parents=True, exist_ok=True)
-        commit = git_commit()
+        try:
+            commit = git_commit()
+        except TrimError as error:
+            raise CrossingError(str(error)) from None
         results = gather(corners, out, args.cores)
         when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         text = document(corners, results, "make crossings", when, commit)

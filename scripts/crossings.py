@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from trim import TrimError, git_commit  # noqa: E402
+from trim import TrimError, git_commit, table  # noqa: E402
 CONFIG = "benches/crossings.toml"
 BENCH_CONFIG = "signoff/rsram.toml"
 BENCHES = ["column", "rowdec", "seq", "rail", "stability", "drv", "discharge"]
@@ -130,16 +130,6 @@ def bound_text(key):
     if high is not None:
         return f"at most {high:g}"
     return ""
-
-
-def table(heads, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(heads, *rows)]
-    rule = " ".join("=" * width for width in widths)
-
-    def line(cells):
-        return " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(heads), rule, *map(line, rows), rule]
 
 
 def simulate(corner, out, cores, benches, name, supply=False):

@@ -381,7 +381,7 @@ def read_access_figures(folder, vdd):
     reads = [cycle for cycle in schedule.timed() if cycle.reads]
     delays, missing = [], 0
     for cycle in reads[1:]:
-        rise = [when for when, sense in waves.crossings("v(clk)", vdd / 2, cycle.edge - 1e-9, cycle.edge + 1e-9) if sense > 0]
+        rise = rising_edges(waves, "v(clk)", vdd, cycle.edge - 1e-9, cycle.edge + 1e-9)
         fall = [when for when, sense in waves.crossings("v(clk)", vdd / 2, cycle.edge, cycle.edge + pattern.PERIOD) if sense < 0]
         if not rise or not fall:
             raise MeasureError(f"{waves.path}: no clock pulse at {cycle.edge:.4g} s")

@@ -28,7 +28,10 @@ array: design/rs_array.spice
 design/rs_array.spice: design/rs_array.py
 	$(PYTHON) design/rs_array.py $@
 
-stimuli: $(BENCHES:%=benches/%.stim)
+stimuli: $(BENCHES:%=benches/%.stim) benches/array_read.ic
+
+benches/array_read.ic: benches/pattern.py
+	$(PYTHON) benches/pattern.py array_read -o $@
 
 benches/%.stim: benches/pattern.py
 	$(PYTHON) benches/pattern.py $* -o $@

@@ -428,11 +428,6 @@ def sleep_current_figures(folder, vdd):
 CURRENT_WINDOW = 5e-6
 
 
-def block_cell(row, column, node="q"):
-    """A cell node of the block benches, which place the array as XARRAY at their top level."""
-    return f"xarray.xr{row}c{column}.{node}"
-
-
 def discharge_figures(folder, vdd):
     """Rail floor and VDDR current with DIS held high through a stopped clock, then released.
 
@@ -458,7 +453,45 @@ def discharge_figures(folder, vdd):
         "ivddr_stuck_ua": stuck * 1e6,
         "ivddr_settled_ua": settled * 1e6,
         "stuck_excess_na": (stuck - settled) * 1e9,
-        "margin_mv": cell_margin(waves, schedule, 0, pattern.PROBES, waves.time[0], end, block_cell) * 1e3,
+        "margin_mv": cell_margin(waves, schedule, 0, pattern.PROBES, waves.time[0], end, pattern.array_node) * 1e3,
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
+def array_read_figures(folder, vdd):
+    """Read word line at half supply to each read bitline at half supply, for both rows that the bench reads.
+
+    A bitline not precharged above 90% of vdd when its word line rises is an error of the bench. One
+    that does not fall while the word line is high is a failed read, and leaves the figure undefined."""
+    waves = load(Path(folder) / "array_read.dat")
+    falls, stuck = [], 0
+    for row in pattern.ARRAY_READ_ROWS:
+        line = f"v(rwl{row})"
+        opens = rising_edges(waves, line, vdd)
+        if not opens:
+            raise MeasureError(f"{waves.path}: RWL{row} never rises")
+        closes = [when for when, sense in waves.crossings(line, vdd / 2, opens[0]) if sense < 0]
+        if not closes:
+            raise MeasureError(f"{waves.path}: RWL{row} never falls")
+        for column in range(BITS):
+            bitline = f"v(rbl{column})"
+            if waves.at(bitline, opens[0]) < 0.9 * vdd:
+                raise MeasureError(f"{waves.path}: RBL{column} is not precharged when RWL{row} rises")
+            found = [when for when, sense in waves.crossings(bitline, vdd / 2, opens[0], closes[0]) if sense < 0]
+            if found:
+                falls.append((found[0] - opens[0], row, column))
+            else:
+                stuck += 1
+    schedule = pattern.Schedule("array_read", preload={row: pattern.array_read_word(row) for row in range(pattern.ROWS)})
+    probes = [(row, column) for row in pattern.ARRAY_READ_ROWS for column in range(BITS)] + pattern.PROBES
+    slowest = max(falls) if falls else (math.nan, -1, -1)
+    return {
+        "rbl_fall_ns": slowest[0] * 1e9 if not stuck else math.nan,
+        "rbl_fall_fastest_ns": min(falls)[0] * 1e9 if falls else math.nan,
+        "worst_row": slowest[1],
+        "worst_column": slowest[2],
+        "stuck_bitlines": stuck,
+        "margin_mv": cell_margin(waves, schedule, 0, probes, waves.time[0], waves.time[-1], pattern.array_node) * 1e3,
         "cpu_s": cpu_seconds(folder),
     }
 
@@ -511,7 +544,7 @@ def stability_figures(folder, vdd):
 
 FIGURES = {"stability": stability_figures, "function": function_figures, "retention": retention_figures, "retention_low": retention_low_figures,
            "wake": wake_figures, "read_access": read_access_figures, "sleep_current": sleep_current_figures,
-           "active_power": active_power_figures, "discharge": discharge_figures}
+           "active_power": active_power_figures, "discharge": discharge_figures, "array_read": array_read_figures}
 
 
 def main(argv=None):

@@ -812,6 +812,85 @@ class ReadAccess(unittest.TestCase):
             self.write(lambda index, bit: 1.5e-9)
 
 
+class ArrayRead(unittest.TestCase):
+    OPENS = {0: 2.5e-9, 15: 9.5e-9}
+    CLOSE_AFTER = 3e-9
+    PRECHARGE = {0: 6.0e-9, 15: 13.0e-9}
+
+    def setUp(self):
+        self.schedule = pattern.Schedule("array_read", preload={row: pattern.array_read_word(row) for row in range(16)})
+        self.probes = [(row, column) for row in pattern.ARRAY_READ_ROWS for column in range(16)] + pattern.PROBES
+        self.times = grid(14e-9, 0.01e-9)
+        self.folder = tempfile.TemporaryDirectory()
+        write_log(self.folder.name, 26.0)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, fall_of, precharged=True, margins=None):
+        """Word lines cross half supply 25 ps after their opening, and bitline (row, column) fall_of(row, column) later."""
+        columns = {"time": self.times}
+        for row, opens in self.OPENS.items():
+            columns[f"rwl{row}"] = ramp(self.times, [(0.0, 0), (opens, 1), (opens + self.CLOSE_AFTER, 0)])
+        for column in range(16):
+            corners = [(0.0, VDD)]
+            for row, opens in self.OPENS.items():
+                fall = fall_of(row, column)
+                if fall is None:
+                    continue
+                half = opens + 25e-12 + fall
+                low = [(half - 50e-12, VDD), (half + 50e-12, 0.0)]
+                back = self.PRECHARGE[row] if precharged or row else self.PRECHARGE[15] + 0.5e-9
+                corners += low + [(back, 0.0), (back + 0.1e-9, VDD)]
+            columns[f"rbl{column}"] = linear(self.times, corners)
+        for name, values in cell_columns(self.schedule, self.times, 0, self.probes, margins).items():
+            columns[name.replace("xdut.", "")] = values
+        write_all(Path(self.folder.name) / "array_read.dat", columns)
+        return measure.array_read_figures(self.folder.name, VDD)
+
+    def test_slowest_bitline_of_either_row(self):
+        cases = (((15, 4), 0.55e-9, (0, 9), 0.45e-9), ((0, 11), 0.70e-9, (15, 2), 0.45e-9))
+        for slow, slow_fall, other, other_fall in cases:
+            with self.subTest(slow=slow):
+                falls = {slow: slow_fall, other: other_fall}
+                figures = self.write(lambda row, column: falls.get((row, column), 0.3e-9))
+                self.assertAlmostEqual(figures["rbl_fall_ns"], slow_fall * 1e9, delta=0.005)
+                self.assertAlmostEqual(figures["rbl_fall_fastest_ns"], 0.3, delta=0.005)
+                self.assertEqual((figures["worst_row"], figures["worst_column"]), slow)
+                self.assertEqual((figures["stuck_bitlines"], figures["cpu_s"]), (0, 26.0))
+                self.assertAlmostEqual(figures["margin_mv"], 1200, delta=1e-6)
+
+    def test_bitline_that_never_falls(self):
+        figures = self.write(lambda row, column: None if (row, column) == (15, 7) else 0.3e-9)
+        self.assertTrue(math.isnan(figures["rbl_fall_ns"]))
+        self.assertEqual(figures["stuck_bitlines"], 1)
+
+    def test_read_that_flips_a_cell(self):
+        figures = self.write(lambda row, column: 0.3e-9, margins={(0, 5): [(0.0, VDD), (3e-9, VDD), (3.5e-9, -0.8)]})
+        self.assertAlmostEqual(figures["margin_mv"], -800, delta=1e-6)
+
+    def test_missing_or_garbled_inputs_fail(self):
+        with self.subTest("bitline left low"):
+            with self.assertRaises(measure.MeasureError):
+                self.write(lambda row, column: 0.3e-9, precharged=False)
+        self.write(lambda row, column: 0.3e-9)
+        path = Path(self.folder.name) / "array_read.dat"
+        text = path.read_text()
+        breakages = {
+            "no word line": lambda: path.write_text(text.replace("rwl15", "rwlx", 1)),
+            "garbled value": lambda: path.write_text(text.replace("e-", "x-", 1)),
+            "no waveform": path.unlink,
+            "no log": lambda: Path(self.folder.name, "run.log").unlink(),
+        }
+        for name, damage in breakages.items():
+            with self.subTest(name):
+                path.write_text(text)
+                write_log(self.folder.name, 26.0)
+                damage()
+                with self.assertRaises(measure.MeasureError):
+                    measure.array_read_figures(self.folder.name, VDD)
+
+
 class SleepCurrent(unittest.TestCase):
     def setUp(self):
         self.schedule = pattern.sleep_current()

@@ -297,6 +297,26 @@ class Saves(unittest.TestCase):
         self.assertLessEqual(max(len(line) for line in text.split("\n") if line.startswith((".save", "+"))), 100)
 
 
+class ArrayRead(unittest.TestCase):
+    def setUp(self):
+        self.text = pattern.array_read_preload()
+
+    def test_read_rows_hold_zeros_over_ones(self):
+        preloads = [line for line in self.text.split("\n") if line.startswith(".ic")]
+        self.assertEqual(len(preloads), 256)
+        self.assertIn(".ic v(xarray.xr0c7.q)=0", preloads)
+        self.assertIn(".ic v(xarray.xr15c0.q)=0", preloads)
+        self.assertIn(".ic v(xarray.xr1c7.q)={vdd}", preloads)
+        self.assertIn(".ic v(xarray.xr14c15.q)={vdd}", preloads)
+        self.assertEqual(sum(line.endswith("=0") for line in preloads), 32)
+
+    def test_read_rows_and_diagonals_probed(self):
+        nodes = set(saved_nodes(self.text))
+        expected = {f"v(xarray.xr{row}c{column}.{node})" for row in (0, 15) for column in range(16) for node in ("q", "qb")}
+        expected |= {name.replace("xdut.", "") for row in range(16) for name in cell_pair(row, row) + cell_pair(row, 15 - row)}
+        self.assertEqual(nodes, expected)
+
+
 class RetentionLow(unittest.TestCase):
     def test_state_check_on_a_whole_microsecond(self):
         schedule = pattern.retention_low()

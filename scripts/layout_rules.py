@@ -41,7 +41,7 @@ for _level in range(2, 6):
 # TM2.bR is not checked inside IND, as in the kit's deck.
 WIDE_RULES.append(WideRule("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
 
-CIRCLE_SIDES = 256
+CIRCLE_SIDES = 512
 
 Violation = namedtuple("Violation", "layer rules x y space required")
 

@@ -105,6 +105,9 @@ class WideSpacing(unittest.TestCase):
                                    ("Metal1", ["M1.e"], 4.4995, 10.5, 0.2, 0.22),
                                    ("Metal1", ["M1.e"], 2.5, 20.401, 0.2, 0.22)])
 
+    def test_run_of_the_wide_part_alone(self):
+        self.check("m1_partly_wide.txt", [("Metal1", ["M1.e"], 2.5, 9.9, 0.2, 0.22)])
+
     def test_metal2(self):
         self.check("m2_wide.txt", [("Metal2", ["M2.e"], 2.5, 0.515, 0.23, 0.24)])
 

@@ -66,6 +66,11 @@ trim:
 crossings: seq
 	$(PYTHON) scripts/crossings.py --out build/crossings --table doc/corners.rst -j $(JOBS)
 
+# LU.b and the wide-line metal spacing of the drawn array
+.PHONY: layout_rules
+layout_rules:
+	$(PYTHON) scripts/layout_rules.py build/gds/rs_array.gds --top rs_array
+
 pending:
 	cat signoff/pending
 

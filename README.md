@@ -84,7 +84,8 @@ and retention rows run the checkerboard (pattern 0) and its inverse (pattern 1) 
 | wake_restore_margin (own row): VCELL within 30 mV of VDDR before the edge that raises READY | at least 2 ns | 2.98 ns | ss | met |
 | discharge_floor (own row): lowest rail below the level with DIS held high 20 us on a stopped clock | at most 15 mV | 3.4 mV | ff 1.08 V | met |
 | discharge_stuck_current (own row): VDDR current with DIS held high, over the settled retention current | at most 20 nA | 0.69 nA | ss 1.08 V | met |
-| model_standby, break_even (stretch), sequencer_bench, sequencer_reset, sequencer_routing, sequencer_setup, sequencer_hold, latchup_tie_distance, wide_metal_spacing | | not measured | | pending: their benches are not built yet |
+| model_standby, break_even (stretch), sequencer_bench, sequencer_reset, sequencer_routing, sequencer_setup, sequencer_hold | | not measured | | pending: their benches are not built yet |
+| latchup_tie_distance (LU.b), wide_metal_spacing | at most 20 um, 0 places | not measured | | pending: the bench `layout_rules` is built and waits for the drawn array |
 
 With code 1 at every corner (`make trim`), the stretch row runs code 0 everywhere and holds every
 cell. The low-trim stretch row counts the cells that have lost their state at the cell nodes after

@@ -27,6 +27,7 @@ LAYERS = {
 }
 
 # A line wider than width, facing another edge over a run longer than run, needs space beside it.
+# The values are those of the kit's rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR.
 WideRule = namedtuple("WideRule", "name layer width run space")
 
 WIDE_RULES = [
@@ -55,8 +56,10 @@ class Layout:
 
     def __init__(self, path, top=None):
         path = Path(path)
-        if not path.is_file():
+        if not path.exists():
             raise InputError(f"{path}: no such file")
+        if not path.is_file():
+            raise InputError(f"{path}: not a file")
         self.layout = db.Layout()
         try:
             self.layout.read(str(path))
@@ -92,7 +95,7 @@ def tie_layers(layout):
     activ = layout.region("Activ")
     psd = layout.region("pSD")
 
-    # pwell: the layout's extent outside NWell and PWell.block, less the 1 nm edge of DigiSub
+    # PWell is the layout's extent outside NWell and PWell.block, less the 1 nm edge of DigiSub.
     chip = db.Region(layout.cell.bbox())
     digisub = layout.region("DigiSub")
     digisub_edge = digisub - digisub.sized(-1)

@@ -155,6 +155,12 @@ class Command(unittest.TestCase):
             path.write_text("rs_array drawn later\n")
             self.assert_fails([path], "not a readable GDS")
 
+    def test_truncated_gds_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_gds("full.txt", folder)
+            path.write_bytes(path.read_bytes()[:300])
+            self.assert_fails([path], "not a readable GDS")
+
     def test_missing_top_cell_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             self.assert_fails([write_gds("full.txt", folder), "--top", "rs_array"], "no cell rs_array")

@@ -97,6 +97,9 @@ class WideSpacing(unittest.TestCase):
     def test_metal1(self):
         self.check("m1_wide.txt", [("Metal1", ["M1.e"], 2.5, 0.5, 0.2, 0.22)])
 
+    def test_two_wide_lines(self):
+        self.check("m1_both_wide.txt", [("Metal1", ["M1.e"], 2.5, 0.5, 0.2, 0.22)])
+
     def test_metal1_at_the_limits(self):
         self.check("m1_clear.txt", [])
 

@@ -502,3 +502,15 @@ Timestep too small in a ramp pass at sf 0 C
    the cause. An option set in one pass stays set after ``reset``, so it cannot be kept to the
    array's operating point alone. The deck now uses KLU without noopiter, which costs about 10 CPU-s
    more in the operating point with the array at sf 0 C, and ``make trim`` was run again.
+
+Layout rules
+------------
+
+Wide-line spacing missed between two wide lines
+   The kit's KLayout DRC deck (5.16 Metal1, 5.17 Metaln and 5.25 TopMetal2) checks M1.e, M1.f,
+   Mn.e, Mn.f and TM2.bR as the separation of the layer from its own wide part. With the default
+   shielding, the edge of a wide line hides itself, so a gap between two lines that are both wide is
+   never reported. Two 0.4 um Metal1 lines 0.2 um apart gave no M1.e marker in KLayout 0.30.8, while
+   a 0.4 um line beside a 0.2 um line gave one. ``scripts/layout_rules.py`` runs a space check of the
+   whole layer instead and keeps each pair whose wide part faces the other edge over more than the
+   rule's run, and its test of two wide lines expects one place.

@@ -8,9 +8,9 @@ TRIM_SAMPLES ?= 32
 TRIM_SPICE ?= design/trim.spice
 TRIM_RECORD ?= doc/trim.rst
 
-.PHONY: all seq array stimuli test signoff sleep_typical trim_levels trim crossings pending clean
+.PHONY: all seq array layout layout_png stimuli test signoff sleep_typical trim_levels trim crossings pending clean
 
-all: seq array stimuli
+all: seq array stimuli layout
 
 # sequencer as kit cells
 seq: build/rsram_seq.spice
@@ -27,6 +27,15 @@ array: design/rs_array.spice
 
 design/rs_array.spice: design/rs_array.py
 	$(PYTHON) design/rs_array.py $@
+
+# drawn cell and array, build/gds/rs_bitcell.gds and rs_array.gds; redrawn every time (under a second)
+layout:
+	$(PYTHON) layout/rs_array.py --out build/gds
+
+# committed pictures of the drawn cell and array
+layout_png: layout
+	$(PYTHON) layout/png.py build/gds/rs_bitcell.gds doc/rs_bitcell.png --width 480
+	$(PYTHON) layout/png.py build/gds/rs_array.gds doc/rs_array.png --width 560
 
 stimuli: $(BENCHES:%=benches/%.stim)
 

@@ -1,4 +1,3 @@
-import re
 import subprocess
 import sys
 import tempfile
@@ -27,15 +26,6 @@ def statements(text):
         elif line.strip() and not line.startswith("*"):
             joined.append(line)
     return [line.split() for line in joined]
-
-
-def capacitance_ff(lines, net):
-    total = 0.0
-    for words in lines:
-        if len(words) >= 4 and words[3] == "cparasitic" and net in words[1:3]:
-            value = re.fullmatch(r"c=([0-9.]+)f", words[4])
-            total += float(value.group(1))
-    return total
 
 
 class Netlist(unittest.TestCase):
@@ -68,18 +58,12 @@ class Netlist(unittest.TestCase):
         self.assertEqual(cell[0][1:], ["WWL3", "RWL3", "WBL5", "WBLB5", "RBL5",
                                        "VCELL", "VDDR", "VSS", "rs_bitcell"])
 
-    def test_wire_capacitance(self):
-        # 16 cells of 4.8 um along a row, 16 of 3.0 um along a column, at 0.15 fF/um
-        self.assertAlmostEqual(capacitance_ff(self.lines, "WWL3"), 11.52, places=2)
-        self.assertAlmostEqual(capacitance_ff(self.lines, "RWL12"), 11.52, places=2)
-        self.assertAlmostEqual(capacitance_ff(self.lines, "RBL5"), 7.20, places=2)
-        self.assertAlmostEqual(capacitance_ff(self.lines, "WBLB0"), 7.20, places=2)
-        self.assertAlmostEqual(capacitance_ff(self.lines, "VCELL"), 184.32, places=2)
-
-    def test_every_load_returns_to_vss(self):
-        loads = [words for words in self.lines if len(words) > 3 and words[3] == "cparasitic"]
-        self.assertEqual(len(loads), 16 * 2 + 16 * 3 + 16)
-        self.assertTrue(all(words[2] == "VSS" for words in loads))
+    def test_cells_only(self):
+        # The extracted layout supplies the wires, so the netlist holds no loads of its own.
+        body = self.lines[1:-1]
+        self.assertEqual(self.lines[-1], [".ends", "rs_array"])
+        self.assertTrue(all(words[-1] == "rs_bitcell" for words in body))
+        self.assertNotIn("cparasitic", self.text)
 
 
 class Arguments(unittest.TestCase):

@@ -28,7 +28,7 @@ which is what lets the rail go this low.
 | Block | File | Contents |
 |---|---|---|
 | rs_bitcell | `design/rs_bitcell.spice` | 8T cell, pull-ups 0.40/0.13 um with their n-well on VDDR, storage NMOS 0.20/0.13 um, read stack 0.30 um |
-| rs_array | `design/rs_array.spice`, typed out by `design/rs_array.py` | 16 x 16 cells with estimated wire loads |
+| rs_array | `design/rs_array.spice`, typed out by `design/rs_array.py`; layout drawn by `layout/rs_array.py` | 16 x 16 cells, whose wires come from the extracted layout (`signoff/rs_array.toml`) |
 | rs_rowdec | `design/rs_rowdec.spice` | input latches open only while CLK and CLKD are low, predecode, word-line drivers gated by CLK AND CLKD, column bus |
 | rs_column | `design/rs_column.spice` | RBL precharge, skewed-inverter sense, output latch open only on reads, DIN latch, write driver, sleep clamps |
 | rs_rail | `design/rs_rail.spice` | 40 um PMOS header with its HDR_OFF OR DIS interlock, diode-clamped discharge stack whose switch follows DIS through a self-timed pulse, 10 pF MIM decap |

@@ -36,6 +36,8 @@ which is what lets the rail go this low.
 | rsram_seq | `rtl/rsram_seq.sv`, synthesised by `make` to `build/rsram_seq.spice` | sleep and wake sequencer on sg13g2_stdcell |
 | rsram | `design/rsram.spice` | the macro, with the wire loads between blocks |
 
+The drawn cell and array are pictured in `doc/rs_bitcell.png` and `doc/rs_array.png` (`make layout_png`).
+
 The trim code for each process corner is in `design/trim.spice`, which `make trim` writes (its
 record is `doc/trim.rst`), and the measured level of every code is in `doc/trim_levels.rst`. The
 block benches at the crossings of the corners are tabulated in `doc/corners.rst`. The design review and its

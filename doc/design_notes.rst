@@ -28,6 +28,20 @@ DRV bench stalled mid-ramp
    picosecond time constants double precision cannot resolve that far into the run. The supplies
    of the drv bench are driven directly and the held-low lines are tied to VSS.
 
+Array layout
+------------
+
+Wire loads refused by LVS
+   The first LVS of rs_array (``signoff run signoff/rs_array.toml --only drc,lvs``) refused the 96
+   estimated wire loads (``cparasitic``) of the array schematic as ideal elements that no layout can
+   hold. The generator now types out the 256 cells alone, and the wires come from the extracted
+   layout.
+
+Via at the end of a strap
+   The same run found two M3.c1 errors at the bottom and top of the VSS strap, where the via2 of
+   the outermost rails sat at the very end of the metal 3 line with no endcap. The straps now run
+   0.3 um past the outer rails, and DRC is clean.
+
 Column
 ------
 

@@ -28,13 +28,15 @@ which is what lets the rail go this low.
 | Block | File | Contents |
 |---|---|---|
 | rs_bitcell | `design/rs_bitcell.spice` | 8T cell, pull-ups 0.40/0.13 um with their n-well on VDDR, storage NMOS 0.20/0.13 um, read stack 0.30 um |
-| rs_array | `design/rs_array.spice`, typed out by `design/rs_array.py` | 16 x 16 cells with estimated wire loads |
+| rs_array | `design/rs_array.spice`, typed out by `design/rs_array.py`; layout drawn by `layout/rs_array.py` | 16 x 16 cells, whose wires come from the extracted layout (`signoff/rs_array.toml`) |
 | rs_rowdec | `design/rs_rowdec.spice` | input latches open only while CLK and CLKD are low, predecode, word-line drivers gated by CLK AND CLKD, column bus |
 | rs_column | `design/rs_column.spice` | RBL precharge, skewed-inverter sense, output latch open only on reads, DIN latch, write driver, sleep clamps |
 | rs_rail | `design/rs_rail.spice` | 40 um PMOS header with its HDR_OFF OR DIS interlock, diode-clamped discharge stack whose switch follows DIS through a self-timed pulse, 10 pF MIM decap |
 | rs_reg | `design/rs_reg.spice` | five-transistor OTA with a 1.2/0.13 um mirror and a 6 x IBIAS tail, 4.8 um PMOS pass device, 2 x IBIAS rail sink, 2-bit trim |
 | rsram_seq | `rtl/rsram_seq.sv`, synthesised by `make` to `build/rsram_seq.spice` | sleep and wake sequencer on sg13g2_stdcell |
 | rsram | `design/rsram.spice` | the macro, with the wire loads between blocks |
+
+The drawn cell and array are pictured in `doc/rs_bitcell.png` and `doc/rs_array.png` (`make layout_png`).
 
 The trim code for each process corner is in `design/trim.spice`, which `make trim` writes (its
 record is `doc/trim.rst`), and the measured level of every code is in `doc/trim_levels.rst`. The

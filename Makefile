@@ -8,9 +8,9 @@ TRIM_SAMPLES ?= 32
 TRIM_SPICE ?= design/trim.spice
 TRIM_RECORD ?= doc/trim.rst
 
-.PHONY: all seq array layout layout_png stimuli test signoff sleep_typical trim_levels trim crossings pending clean
+.PHONY: all seq array layout extracted layout_png stimuli test signoff sleep_typical trim_levels trim crossings pending clean
 
-all: seq array stimuli layout
+all: seq array stimuli layout extracted
 
 # sequencer as kit cells
 seq: build/rsram_seq.spice
@@ -31,6 +31,12 @@ design/rs_array.spice: design/rs_array.py
 # drawn cell and array, build/gds/rs_bitcell.gds and rs_array.gds; redrawn every time (under a second)
 layout:
 	$(PYTHON) layout/rs_array.py --out build/gds
+
+# Magic's extraction of the array, and the copy that the macro benches simulate, with every coupling
+# capacitor taken to VSS at both ends (the coupled one costs a macro run five to seven times the CPU)
+extracted: layout
+	signoff extract signoff/rs_array.toml rs_array
+	$(PYTHON) scripts/decouple.py build/extracted/rs_array.spice -o build/extracted/rs_array_decoupled.spice
 
 # committed pictures of the drawn cell and array
 layout_png: layout

@@ -56,8 +56,13 @@ def read_waveforms(path, with_time=False, probes=()):
     wanted = ["time", "v(vcell)"]
     for cell in range(CELLS):
         wanted += [f"v(x{cell}.q)", f"v(x{cell}.qb)"]
+    # signoff names a cell net of the extracted array xarray.xr0c0_q, and of the schematic xarray.xr0c0.q
+    probe_names = {}
     for probe in probes:
-        wanted += [f"v({probe}.q)", f"v({probe}.qb)"]
+        for node in ("q", "qb"):
+            found = [name for name in (f"v({probe}.{node})", f"v({probe}_{node})") if name in columns]
+            probe_names[probe, node] = found[0] if found else f"v({probe}.{node})"
+    wanted += list(probe_names.values())
     missing = [name for name in wanted if name not in columns]
     if missing:
         raise InputError(f"{path}: no column {missing[0]}")
@@ -81,8 +86,8 @@ def read_waveforms(path, with_time=False, probes=()):
         qb = [row[columns[f"v(x{cell}.qb)"]] for row in samples]
         cells.append((q, qb))
     if with_time:
-        probed = {probe: ([row[columns[f"v({probe}.q)"]] for row in samples],
-                          [row[columns[f"v({probe}.qb)"]] for row in samples]) for probe in probes}
+        probed = {probe: ([row[columns[probe_names[probe, "q"]]] for row in samples],
+                          [row[columns[probe_names[probe, "qb"]]] for row in samples]) for probe in probes}
         return [row[columns["time"]] for row in samples], rail, cells, probed
     return rail, cells
 

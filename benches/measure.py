@@ -59,6 +59,12 @@ def vector_key(name):
     return key[2:-1] if key.startswith("v(") and key.endswith(")") else key
 
 
+def extracted_name(key):
+    """An inner net of a flat extracted block: signoff names xarray.xr0c0.q as xarray.xr0c0_q."""
+    head, dot, net = key.rpartition(".")
+    return f"{head}_{net}" if dot and "." in head else key
+
+
 class Waves:
     def __init__(self, columns, path):
         self.columns, self.path = columns, path
@@ -66,6 +72,8 @@ class Waves:
 
     def __getitem__(self, name):
         key = vector_key(name)
+        if key not in self.columns:
+            key = extracted_name(key)
         if key not in self.columns:
             raise MeasureError(f"{self.path}: no vector {name}")
         return self.columns[key]

@@ -38,7 +38,9 @@ def checkerboard(row):
 
 
 def cell_node(row, column, node="q"):
-    return f"xdut.xarray.xr{row}c{column}.{node}"
+    """A cell net of the macro's extracted array. signoff names the extraction's nets as the
+    schematic does, with each cell's hierarchy flattened (xarray/xr0c0/q is xarray.xr0c0_q)."""
+    return f"xdut.xarray.xr{row}c{column}_{node}"
 
 
 def pin_group(pin):

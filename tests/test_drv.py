@@ -48,13 +48,13 @@ def write_run(directory, well, bit, losses=None):
     Path(drv.run_file(directory, well, bit)).write_text("\n".join(lines) + "\n")
 
 
-def write_level(directory, well, level, slope=None, dip=None, probe_dip=None):
+def write_level(directory, well, level, slope=None, dip=None, probe_dip=None, separator="."):
     """A level pass of 12 us in 0.1 us steps: the rail falls 1 mV/us from 5 mV above its level, or
     falls by slope in V/us all along; every column cell holds 1 and the array's probes hold their
     bits, all following the rail. dip gives one column cell's lowest Q, probe_dip one probe's lowest
-    (Q, QB), both at 6 us."""
+    (Q, QB), both at 6 us. separator "_" names the probes as in the extracted array (xarray.xr0c0_q)."""
     names = ["time", "v(vcell)"] + [f"v(x{cell}.{node})" for cell in range(drv.CELLS) for node in ("q", "qb")]
-    names += [f"v({probe}.{node})" for probe in drv.ARRAY_PROBES for node in ("q", "qb")]
+    names += [f"v({probe}{separator}{node})" for probe in drv.ARRAY_PROBES for node in ("q", "qb")]
     lines = [" ".join(f"{name:>18}" for name in names)]
     for step in range(121):
         time = step * 1e-7
@@ -190,6 +190,8 @@ class SampledLevel(unittest.TestCase):
         with tempfile.TemporaryDirectory() as directory:
             write_set(directory)
             write_level(directory, "132", 0.4375, **dips)
+            # the other pass names its probes as the extracted array does
+            write_level(directory, "108", 0.4375, separator="_", **dips)
             result = run_script("--dir", directory)
             self.assertEqual(result.returncode, 0, result.stderr)
             return figures(result.stdout)["margin_mv"]

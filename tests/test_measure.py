@@ -99,7 +99,7 @@ def dout_columns(schedule, times, held=0, delay=2e-9, override=None):
     return columns
 
 
-def cell_columns(schedule, times, held, cells, margins=None):
+def cell_columns(schedule, times, held, cells, margins=None, node=pattern.cell_node):
     """Q and QB of each cell around VDD / 2. margins maps a cell to (time, signed margin) corners,
     positive while the cell holds its preload, and the others hold a full VDD."""
     margins = margins or {}
@@ -107,9 +107,13 @@ def cell_columns(schedule, times, held, cells, margins=None):
     for row, column in cells:
         sign = 1 if ((schedule.preload[row] >> column) & 1) ^ held else -1
         track = linear(times, margins[row, column]) if (row, column) in margins else [VDD] * len(times)
-        columns[f"xdut.xarray.xr{row}c{column}.q"] = [VDD / 2 + sign * margin / 2 for margin in track]
-        columns[f"xdut.xarray.xr{row}c{column}.qb"] = [VDD / 2 - sign * margin / 2 for margin in track]
+        columns[node(row, column, "q")] = [VDD / 2 + sign * margin / 2 for margin in track]
+        columns[node(row, column, "qb")] = [VDD / 2 - sign * margin / 2 for margin in track]
     return columns
+
+
+def extracted_array_node(row, column, node="q"):
+    return measure.extracted_name(pattern.array_node(row, column, node))
 
 
 def dip(low, at, width=10e-6):
@@ -705,8 +709,7 @@ class Discharge(unittest.TestCase):
         current = [(0.0, 1.2e-6), (self.RISE, 1.2e-6), (self.RISE + 1e-9, 1e-6), (1e-6, stuck), (self.RELEASE, stuck),
                    (self.RELEASE + 1e-6, settled), (self.STOP, settled)]
         columns = {"time": times, "vcell": linear(times, rail), "dis": ramp(times, changes), "ivddr": linear(times, current)}
-        for name, values in cell_columns(self.schedule, times, 0, pattern.PROBES, margins).items():
-            columns[name.replace("xdut.", "")] = values
+        columns |= cell_columns(self.schedule, times, 0, pattern.PROBES, margins, pattern.array_node)
         write_all(Path(self.folder.name) / "discharge.dat", columns)
         return measure.discharge_figures(self.folder.name, VDD)
 
@@ -827,8 +830,9 @@ class ArrayRead(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def write(self, fall_of, precharged=True, margins=None):
-        """Word lines cross half supply 25 ps after their opening, and bitline (row, column) fall_of(row, column) later."""
+    def write(self, fall_of, precharged=True, margins=None, extracted=False):
+        """Word lines cross half supply 25 ps after their opening, and bitline (row, column) fall_of(row, column) later.
+        extracted names the cell nets as signoff names them in a flat extracted array (xarray.xr0c0_q)."""
         columns = {"time": self.times}
         for row, opens in self.OPENS.items():
             columns[f"rwl{row}"] = ramp(self.times, [(0.0, 0), (opens, 1), (opens + self.CLOSE_AFTER, 0)])
@@ -843,8 +847,8 @@ class ArrayRead(unittest.TestCase):
                 back = self.PRECHARGE[row] if precharged or row else self.PRECHARGE[15] + 0.5e-9
                 corners += low + [(back, 0.0), (back + 0.1e-9, VDD)]
             columns[f"rbl{column}"] = linear(self.times, corners)
-        for name, values in cell_columns(self.schedule, self.times, 0, self.probes, margins).items():
-            columns[name.replace("xdut.", "")] = values
+        columns |= cell_columns(self.schedule, self.times, 0, self.probes, margins,
+                                extracted_array_node if extracted else pattern.array_node)
         write_all(Path(self.folder.name) / "array_read.dat", columns)
         return measure.array_read_figures(self.folder.name, VDD)
 
@@ -859,6 +863,12 @@ class ArrayRead(unittest.TestCase):
                 self.assertEqual((figures["worst_row"], figures["worst_column"]), slow)
                 self.assertEqual((figures["stuck_bitlines"], figures["cpu_s"]), (0, 26.0))
                 self.assertAlmostEqual(figures["margin_mv"], 1200, delta=1e-6)
+
+    def test_cells_of_the_extracted_array(self):
+        figures = self.write(lambda row, column: 0.3e-9, margins={(15, 2): [(0.0, VDD), (10e-9, VDD), (10.5e-9, 0.45)]}, extracted=True)
+        self.assertAlmostEqual(figures["margin_mv"], 450, delta=1e-6)
+        self.assertEqual(measure.extracted_name("xdut.xarray.xr3c4.qb"), "xdut.xarray.xr3c4_qb")
+        self.assertEqual(measure.extracted_name("xdut.vcell"), "xdut.vcell")
 
     def test_bitline_that_never_falls(self):
         figures = self.write(lambda row, column: None if (row, column) == (15, 7) else 0.3e-9)

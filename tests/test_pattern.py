@@ -42,7 +42,7 @@ def address_at(text, when):
 
 
 def ic_lines(text):
-    return re.findall(r"^\.ic v\(xdut\.xarray\.xr(\d+)c(\d+)\.(\w+)\)=(\S+)$", text, re.M)
+    return re.findall(r"^\.ic v\(xdut\.xarray\.xr(\d+)c(\d+)_(\w+)\)=(\S+)$", text, re.M)
 
 
 def saved_nodes(text):
@@ -60,7 +60,7 @@ def saved_nodes(text):
 
 
 def cell_pair(row, column):
-    return [f"v(xdut.xarray.xr{row}c{column}.q)", f"v(xdut.xarray.xr{row}c{column}.qb)"]
+    return [f"v(xdut.xarray.xr{row}c{column}_q)", f"v(xdut.xarray.xr{row}c{column}_qb)"]
 
 
 class Checkerboard(unittest.TestCase):
@@ -255,11 +255,11 @@ class Preload(unittest.TestCase):
 
     def test_retention_preloads_the_checkerboard(self):
         text = pattern.netlist(pattern.retention())
-        self.assertIn(".ic v(xdut.xarray.xr0c0.q)={vin*pattern}\n", text)
-        self.assertIn(".ic v(xdut.xarray.xr0c1.q)={vin*(1-pattern)}\n", text)
-        self.assertIn(".ic v(xdut.xarray.xr15c0.q)={vin*(1-pattern)}\n", text)
+        self.assertIn(".ic v(xdut.xarray.xr0c0_q)={vin*pattern}\n", text)
+        self.assertIn(".ic v(xdut.xarray.xr0c1_q)={vin*(1-pattern)}\n", text)
+        self.assertIn(".ic v(xdut.xarray.xr15c0_q)={vin*(1-pattern)}\n", text)
         self.assertEqual(text.count(".ic "), 256)
-        self.assertNotIn(".qb)=", text)
+        self.assertNotIn("_qb)=", text)
 
     def test_read_access_rows(self):
         lines = ic_lines(pattern.netlist(pattern.read_access()))
@@ -313,7 +313,7 @@ class ArrayRead(unittest.TestCase):
     def test_read_rows_and_diagonals_probed(self):
         nodes = set(saved_nodes(self.text))
         expected = {f"v(xarray.xr{row}c{column}.{node})" for row in (0, 15) for column in range(16) for node in ("q", "qb")}
-        expected |= {name.replace("xdut.", "") for row in range(16) for name in cell_pair(row, row) + cell_pair(row, 15 - row)}
+        expected |= {f"v({pattern.array_node(row, column, node)})" for row, column in pattern.PROBES for node in ("q", "qb")}
         self.assertEqual(nodes, expected)
 
 

@@ -42,6 +42,27 @@ Via at the end of a strap
    the outermost rails sat at the very end of the metal 3 line with no endcap. The straps now run
    0.3 um past the outer rails, and DRC is clean.
 
+Macro runs seven times slower on the coupled extraction
+   Magic's extraction of the array holds 8302 capacitors, 7452 of them between two signal nets
+   (most under 0.05 fF, between a storage node and the lines that cross its cell). With it in the
+   macro, ``read_access`` at ss 1.08 V took 875 CPU-s at 0 C and 677 CPU-s at 100 C, against about
+   100 s on the schematic array, which would have put CI far past its hour. The same deck with
+   every coupling capacitor taken to VSS at both ends took 99 CPU-s at 0 C. The access time was
+   2.49 ns on the coupled netlist and 2.53 ns on the decoupled one, so the decoupled netlist is
+   the slower of the two by 1.6%. The read bitlines couple mostly to their own WBLB track, which is
+   held low during a read, and to the next RBL, which falls at the same time. The macro benches
+   therefore simulate ``build/extracted/rs_array_decoupled.spice`` (``scripts/decouple.py``, run
+   by ``make extracted``), and the array's own row ``array_read_bitline`` keeps Magic's coupled
+   netlist.
+
+Cell nets of the array inside the macro
+   signoff renames a probe such as ``v(xarray.xr0c0.q)`` to the flat extracted net
+   (``xarray.xr0c0_q``) where the deck instantiates the array itself. In the macro decks the array
+   sits inside ``rsram`` (``xdut.xarray``), and the ``.ic`` preloads kept the schematic's name, so
+   ngspice stopped on the first of them. ``benches/pattern.py`` now writes the macro's cell nets
+   as the extraction names them (``xdut.xarray.xr0c0_q``), and ``benches/measure.py`` and
+   ``benches/drv.py`` read either form.
+
 Column
 ------
 

@@ -208,6 +208,31 @@ Whole CI over its hour
    RETAIN), and the stretch row reads two rows and checks every cell's nodes after wake instead of
    reading all sixteen.
 
+Whole CI over its hour with the extracted array
+   The ``.ci/run`` of commit e65b6ee, the first with the extracted array, took 61.6 minutes (3698 s)
+   against 54.2 on the schematic array. The runs of ``signoff/rsram.toml``, packed without a gap,
+   come to 57.7 minutes of eight cores, and the drawn array's own configuration adds one minute. Three
+   attempts at the CPU, all run by hand on copies of that CI's decks:
+
+   1. Coupling capacitors taken to VSS in the macro's copy of the extraction, which brought a
+      ``read_access`` run from 875 to 99 CPU-s (the note on the coupled extraction above). Summing
+      the original and the moved capacitors of each net into one (850 capacitors instead of 1700)
+      changed the first 100 ns of ``function`` at tt by nothing beyond run-to-run scatter (134 and
+      141 CPU-s, and 128 s on the schematic array with its estimated loads).
+   2. The drv runs cost about 11 CPU-s more than on the schematic array, in the two passes that hold
+      the array. Moving those passes last and giving them ``noopiter`` left them at 3 to 13 CPU-s
+      each, and one sample of ff 100 C still fell into true gmin stepping (58 CPU-s), so the deck
+      was left as it was. ``noopiter`` in the macro decks saves nothing either, since their operating
+      point takes about 14 CPU-s.
+   3. The retention runs at 0 C and 1.32 V (ss and sf) take twice the CPU of the others with as many
+      time points. Run to 130 ns, 900 ns, 3 us and 20 us, the ss deck needs about 6,000 more Newton
+      iterations than at 1.08 V, all between 130 and 900 ns, over seven accepted points of the hold,
+      while the regulator's output climbs to VDDR with its pass device off. ``itl4=40`` gave the same
+      count to the iteration, and ``abstol=1e-11`` 1.5% fewer, so neither was kept. The cause is not
+      found.
+
+   The CI time stays on the pending list with its figure.
+
 One cluster of events a cycle
    Inputs that changed a setup time before each edge, while the latches were open, set off the
    decode in the middle of the low phase, apart from the edges. They now change right after the hold

@@ -36,8 +36,6 @@ which is what lets the rail go this low.
 | rsram_seq | `rtl/rsram_seq.sv`, synthesised by `make` to `build/rsram_seq.spice` | sleep and wake sequencer on sg13g2_stdcell |
 | rsram | `design/rsram.spice` | the macro, with the wire loads between blocks |
 
-The drawn cell and array are pictured in `doc/rs_bitcell.png` and `doc/rs_array.png` (`make layout_png`).
-
 The trim code for each process corner is in `design/trim.spice`, which `make trim` writes (its
 record is `doc/trim.rst`), and the measured level of every code is in `doc/trim_levels.rst`. The
 block benches at the crossings of the corners are tabulated in `doc/corners.rst`. The design review and its
@@ -62,32 +60,38 @@ coverage are in `doc/design_review.rst`, and the failures met while designing in
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice on the kit's models, with junction
-areas and estimated wire loads, and was printed by `signoff run signoff/rsram.toml` in
-the whole `.ci/run` of commit d490e36 on a clean clone, 2026-12-25. No figure comes from the model or an
-extracted layout yet. "Worst" is the worst value over the row's corners and conditions. The function
-and retention rows run the checkerboard (pattern 0) and its inverse (pattern 1) as separate runs.
+Every figure below was printed by `signoff run` in the whole `.ci/run` of commit e65b6ee on a clean
+clone, 2026-12-25, from ngspice on the kit's models. The bitcell array in every bench that holds it
+(all the macro benches, drv, stability and discharge) is the extracted layout, with each coupling
+capacitor taken to VSS at both ends (see Layout below). The other blocks, and the 16-cell column of
+the drv bench, are schematics with junction areas and estimated wire loads. The array's own row
+`array_read_bitline` runs on Magic's extraction with its coupling capacitors, and the two layout rules
+are measured on the drawn GDS. No figure comes from the model yet. "Worst" is the worst value over
+the row's corners and conditions. The function and retention rows run the checkerboard (pattern 0)
+and its inverse (pattern 1) as separate runs.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical: each pattern written over its inverse and read back | 0 bits | 0 bits | tt, both patterns | met |
 | function_corners | 0 bits | 0 bits | all five corners, both patterns | met |
 | retention_errors: each pattern held, woken and read back | 0 bits | 0 bits | all corners, 1.08 and 1.32 V, both patterns | met |
-| retention_settled_hold: held within 20 mV of the level before wake | at least 1 us | 40.61 us | ss 1.32 V | met |
+| retention_settled_hold: held within 20 mV of the level before wake | at least 1 us | 35.54 us | ss 1.32 V | met |
 | drv_guard: the regulator's own level in the same mismatch sample, at the array's load, less the worst DRV of a 16-cell column | at least 100 mV | 207.4 mV | ff 100 C, sample 3 of 32 | met |
 | wake_time: SLEEP release to READY | at most 30 ns | 19.99 ns | ss | met |
 | wake_first_read: errors in the first read after READY | 0 bits | 0 bits | all corners | met |
-| read_access: clock rise to DOUT | at most 6 ns | 2.39 ns | ss 0 C (schematic array) | met on the schematic; the row names the extracted array, not drawn yet |
+| read_access: clock rise to DOUT | at most 6 ns | 2.53 ns | ss 0 C | met |
+| array_read_bitline (`signoff/rs_array.toml`): read word line to read bitline at half supply, worst column | at most 1.0 ns | 0.401 ns | ss 100 C | met |
 | sleep_ratio: sleep current over the array's leakage at 1.2 V | at most 0.5 | 0.344 | ff 1.32 V 100 C | met |
-| active_power: alternating reads and writes at 100 MHz | at most 500 uW | 233.5 uW | tt | met |
-| regulator_phase_margin | at least 45 deg | 70.9 deg | ff 100 C | met |
+| active_power: alternating reads and writes at 100 MHz | at most 500 uW | 246.9 uW | tt | met |
+| regulator_phase_margin | at least 45 deg | 71.5 deg | ff 100 C | met |
 | retention_trim_lower (stretch): retention one trim step below the chosen code | 0 bits | 0 bits | all corners, 1.08 and 1.32 V | met (stretch) |
-| regulator_pass_current (own row): pass current at the stability operating point | 10 to 400 nA | 19.5 to 246.6 nA | ss 100 C, ff 100 C | met |
-| wake_restore_margin (own row): VCELL within 30 mV of VDDR before the edge that raises READY | at least 2 ns | 2.98 ns | ss | met |
-| discharge_floor (own row): lowest rail below the level with DIS held high 20 us on a stopped clock | at most 15 mV | 3.4 mV | ff 1.08 V | met |
-| discharge_stuck_current (own row): VDDR current with DIS held high, over the settled retention current | at most 20 nA | 0.69 nA | ss 1.08 V | met |
+| regulator_pass_current (own row): pass current at the stability operating point | 10 to 400 nA | 19.5 to 246.4 nA | ss 100 C, ff 100 C | met |
+| wake_restore_margin (own row): VCELL within 30 mV of VDDR before the edge that raises READY | at least 2 ns | 2.82 ns | ss | met |
+| discharge_floor (own row): lowest rail below the level with DIS held high 20 us on a stopped clock | at most 15 mV | 3.3 mV | ff 1.08 V | met |
+| discharge_stuck_current (own row): VDDR current with DIS held high, over the settled retention current | at most 20 nA | 0.66 nA | ss 1.08 V | met |
 | model_standby, break_even (stretch), sequencer_bench, sequencer_reset, sequencer_routing, sequencer_setup, sequencer_hold | | not measured | | pending: their benches are not built yet |
-| latchup_tie_distance (LU.b), wide_metal_spacing | at most 20 um, 0 places | not measured | | pending: the bench `layout_rules` is built and waits for the drawn array |
+| latchup_tie_distance (LU.b): farthest N+ active outside a well from a substrate tie | at most 20 um | 0.63 um | drawn array | met |
+| wide_metal_spacing: places closer than the wide-line rules | 0 | 0 | drawn array | met |
 
 With code 1 at every corner (`make trim`), the stretch row runs code 0 everywhere and holds every
 cell. The low-trim stretch row counts the cells that have lost their state at the cell nodes after
@@ -95,17 +99,17 @@ wake, plus the wrong DOUT bits of two rows read back (rows 0 and 15). Every bind
 reads all sixteen rows back.
 
 Figures printed beside the rows in the same run, for the findings of the design review: rail at the
-end of the self-timed discharge 0.540 V at its lowest (ff 1.08 V) against a level of 0.4375 V; lowest
+end of the self-timed discharge 0.526 V at its lowest (fs 1.08 V) against a level of 0.4375 V; lowest
 rail in the hold 0.434 V (ff 1.08 V); level error at wake from -3.3 mV (ff 1.08 V) to +5.4 mV (sf);
-overshoot after the rail's minimum at most 0.10 mV; VCELL restored 7.02 ns after the header turns on
-at ss, 2.98 ns before READY; in sleep at ff 100 C, 0.422 uA on VDDR with 0.011 uA of bias against
+overshoot after the rail's minimum at most 0.08 mV; VCELL restored 7.18 ns after the header turns on
+at ss, 2.82 ns before READY; in sleep at ff 100 C, 0.422 uA on VDDR with 0.011 uA of bias against
 1.23 uA awake, and 2.43 uA of periphery leakage on VDD, which the row leaves out. The stability
 bench prints the pass current and the tail drain voltage at every corner and temperature, and the
 drv bench each sample's level at 1.08 and 1.32 V (417.6 to 453.8 mV at code 1).
 
 Every bench that holds cells prints `margin_mv`, the smallest signed margin (Q - QB) of probed cells
 over the run, with the sign of the stored value, so it turns negative on a flip. Its lowest value
-was 433.9 mV in retention (ff 1.08 V), 407.1 mV in the low-trim bench (ff 1.08 V, taken on a 1 us
+was 434.0 mV in retention (ff 1.08 V), 407.2 mV in the low-trim bench (ff 1.08 V, taken on a 1 us
 grid of all 256 cells), 435.4 mV in wake and 434.8 mV in sleep_current (both ff).
 
 ### Where sleep pays
@@ -118,7 +122,7 @@ against a small array leakage, so at room temperature sleep costs more than stay
 |---|---|---|---|---|
 | tt 27 C | 0.0110 uA | 0.0438 uA | 3.97 | `signoff sim` at tt, 27 and 100 C, tree of commit cb2e75c, schematic |
 | tt 100 C | 0.179 uA | 0.113 uA | 0.63 | `signoff sim` at tt, 27 and 100 C, tree of commit cb2e75c, schematic |
-| ff 100 C, 1.32 V | 1.23 uA | 0.422 uA | 0.344 | `.ci/run` of commit d490e36, schematic |
+| ff 100 C, 1.32 V | 1.23 uA | 0.422 uA | 0.344 | `.ci/run` of commit e65b6ee, extracted array |
 
 At tt 27 C the rail is still falling through the 40 us settle window of the bench (0.492 V, 21 mV
 over the last 10 us), so the asleep figure there is a little high. A bias that tracks the array's
@@ -150,6 +154,30 @@ f4e4f24). The pending list keeps the deviation.
 | fs | 27 C | 0.4199 | 0.4420 | 0.4641 | 0.4862 | 22.1 | 22.1 |
 | fs | 100 C | 0.4096 | 0.4367 | 0.4637 | 0.4907 | 27.0 | 27.1 |
 
+## Layout
+
+The bitcell array is drawn by `layout/rs_array.py` (`make layout`) in plain shapes on the kit's
+layers and written to `build/gds/`, which is not committed. The cell is 3.885 um by 2.57 um
+(9.98 um2), with the storage pair drawn as mirror images about the cell's middle. Rows are
+mirrored, so each pair of rows shares its VSS rail and substrate tie, or its VDDR rail, n-well tie
+and n-well. Every cell holds a substrate tie and an n-well tie on VDDR, and neighbouring columns
+share the contact of the read stack's VSS. Word lines run on Metal2 and bitlines on Metal3, and
+Metal3 straps on the right join the rows' VSS, VDDR and VCELL lines. The 16 x 16 array covers
+2692.6 um2 (64.54 um by 41.72 um, wells included). `doc/rs_bitcell.png` and `doc/rs_array.png` picture it
+(`make layout_png`).
+
+In the `.ci/run` of commit e65b6ee, `signoff run signoff/rs_array.toml` found no DRC error in
+either cell, and LVS matched the cell (8 devices) and the array (2048 devices, 83 ports). The
+planted layout fault (`tests/faults/wwl_via_dropped.patch`, AC1's via to WWL drawn on AC0's pad)
+failed LVS, as it should. The project's own script, `scripts/layout_rules.py`, found every N+ area
+within 0.63 um of a substrate tie (LU.b allows 20 um) and no wide-line spacing below the rules.
+
+`make extracted` runs `signoff extract`, whose netlist from Magic holds 8302 capacitors, 1443 fF in
+all. A read bitline carries 13.8 fF, 8.5 fF of it to its own WBLB track. The macro benches simulate
+a copy with every coupling capacitor taken to VSS at both ends (`scripts/decouple.py`), because the
+coupled netlist made a macro run five to seven times slower. On the coupled netlist, read access
+at ss 1.08 V 0 C was 2.49 ns, and on the decoupled one 2.53 ns (`signoff sim`, design notes).
+
 ## Setting up and testing
 
 The project needs the `signoff` command, ngspice, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`.
@@ -161,8 +189,9 @@ make all
 make test
 ```
 
-`make all` synthesises the sequencer and writes its kit-cell netlist, and rewrites the generated
-netlist and bench stimuli from their scripts. `make test` runs the project's own tests and ends
+`make all` synthesises the sequencer and writes its kit-cell netlist, rewrites the generated
+netlist and bench stimuli from their scripts, draws the array and extracts it. Python needs
+KLayout's `klayout.db` module. `make test` runs the project's own tests and ends
 with a count of passes and failures. `make signoff` runs `signoff run signoff/rsram.toml`, and
 `.ci/run` does all of this the way CI does, printing the pending list, the wall time of each
 sign-off run and the CPU time of each of its runs. `make sleep_typical` runs the sleep bench at the
@@ -191,25 +220,30 @@ once let every stored 1 turn over unseen (design notes).
 A clock cycle of the whole macro costs about as much CPU with or without an access, so the budget is
 counted in cycles. Each bench prints `cpu_s`, the CPU time of its analyses on one thread (netlist
 parsing, about 6 s, is left out), and `.ci/run` lists it for every run. The figures below come from
-the `.ci/run` of commit d490e36, with eight runs side by side on eight cores.
+the `.ci/run` of commit e65b6ee, with eight runs side by side on eight cores, on the extracted array.
 
 | Bench | Rows | Edges a run | Runs in CI | CPU time of one run |
 |---|---|---|---|---|
-| `function` | function_typical, function_corners | 34 | 10 | 6.2 to 7.8 min, 7.7 min at worst (ss) |
-| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 6.4 to 7.9 min, 16.4 min at ss 1.32 V |
-| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.2 to 6.4 min |
-| `wake` | wake_time, wake_first_read, wake_restore_margin | 32 and a 150 us hold | 5 | 6.4 to 7.5 min |
-| `read_access` | read_access | 6 | 2 | 1.8 min (ss 0 C), 1.5 min (ss 100 C) |
-| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 3.5 min (ff) |
-| `active_power` | active_power | 21 | 1 | 4.7 min at tt |
-| `stability` | regulator_phase_margin, regulator_pass_current | operating point and .ac | 10 | about 7 s of wall time (tt 27 C, `signoff sim`) |
-| `drv` (16-cell column, regulator, rail and array, one mismatch sample) | drv_guard | level passes and a slow rail ramp | 128 | 11 to 58 CPU-s of analysis, mean 16 to 20 s (`signoff sim`, ff 100 C and ss 0 C) |
-| `discharge` (rail, regulator and array) | discharge_floor, discharge_stuck_current | 20 us with DIS held high, 10 us after | 10 | 20 to 34 CPU-s |
+| `function` | function_typical, function_corners | 34 | 10 | 7.7 to 9.3 min, 9.3 min at worst (ss) |
+| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 6.6 to 8.2 min, 13.8 to 15.3 min at ss and sf 1.32 V |
+| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.2 to 3.7 min, 6.8 min at ss and sf 1.32 V |
+| `wake` | wake_time, wake_first_read, wake_restore_margin | 32 and a 150 us hold | 5 | 7.0 to 8.1 min |
+| `read_access` | read_access | 6 | 2 | 2.1 min (ss 0 C), 1.9 min (ss 100 C) |
+| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 3.9 min (ff) |
+| `active_power` | active_power | 21 | 1 | 5.1 min at tt |
+| `stability` | regulator_phase_margin, regulator_pass_current | operating point and .ac | 10 | 5 to 11 s of wall time |
+| `drv` (16-cell column, regulator, rail and array, one mismatch sample) | drv_guard | level passes and a slow rail ramp | 128 | 14 to 97 CPU-s of analysis, mean 31 s, and about 17 s more of loading for its eight passes |
+| `discharge` (rail, regulator and array) | discharge_floor, discharge_stuck_current | 20 us with DIS held high, 10 us after | 10 | 21 to 38 CPU-s |
+| `array_read` (array and 16 columns, `signoff/rs_array.toml`) | array_read_bitline | two reads | 6 | 36 to 46 CPU-s |
 
-The macro runs took 332 CPU minutes in all, and the whole `.ci/run` took 54 minutes (3252 s; the
-signoff run 3232 s) on eight cores, with `make crossings` running on one more core beside it for 33
-of them. The planted fault took 19 s. The runs at ss 1.32 V take about twice the CPU of the other
-corners, with as many time points but about eight Newton iterations each (design notes).
+The macro runs took 354 CPU minutes in all (332 on the schematic array, in the `.ci/run` of commit
+d490e36). The whole `.ci/run` took 61.6 minutes (3698 s) on eight cores, over its budget of 60: the
+signoff run of `signoff/rsram.toml` took 3616 s and that of `signoff/rs_array.toml` 57 s. The
+runs, packed without a gap, would take 57.7 minutes of the eight cores, so the rest is the tail of
+the last runs. The drv runs cost about 11 CPU-s more than on the schematic array, in the passes that
+hold the array. The runs at 0 C and 1.32 V (ss and sf) take about twice the CPU of the other
+corners, because Newton needs thousands of iterations in the first microsecond of the hold, while
+the regulator's output climbs to VDDR (design notes). The planted faults took 18 s and 3 s.
 
 The block benches in `benches/blocks/` (column, rowdec, seq, rail) were used to design each block
 and are registered in the configuration without rows, so CI does not run them. Their measures are

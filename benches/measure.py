@@ -491,7 +491,6 @@ def array_read_figures(folder, vdd):
             else:
                 stuck += 1
     schedule = pattern.Schedule("array_read", preload={row: pattern.array_read_word(row) for row in range(pattern.ROWS)})
-    probes = [(row, column) for row in pattern.ARRAY_READ_ROWS for column in range(BITS)] + pattern.PROBES
     slowest = max(falls) if falls else (math.nan, -1, -1)
     return {
         "rbl_fall_ns": slowest[0] * 1e9 if not stuck else math.nan,
@@ -499,7 +498,7 @@ def array_read_figures(folder, vdd):
         "worst_row": slowest[1],
         "worst_column": slowest[2],
         "stuck_bitlines": stuck,
-        "margin_mv": cell_margin(waves, schedule, 0, probes, waves.time[0], waves.time[-1], pattern.array_node) * 1e3,
+        "margin_mv": cell_margin(waves, schedule, 0, pattern.ARRAY_READ_PROBES, waves.time[0], waves.time[-1], pattern.array_node) * 1e3,
         "cpu_s": cpu_seconds(folder),
     }
 

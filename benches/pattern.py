@@ -373,6 +373,10 @@ def array_read_word(row):
     return 0 if row in ARRAY_READ_ROWS else WORD_MASK
 
 
+# every cell of both read rows, and both diagonals
+ARRAY_READ_PROBES = [(row, column) for row in ARRAY_READ_ROWS for column in range(BITS)] + PROBES
+
+
 def array_node(row, column, node="q"):
     """A cell node of the block benches, which place the array as XARRAY at their top level."""
     return f"xarray.xr{row}c{column}.{node}"
@@ -384,8 +388,7 @@ def array_read_preload():
         for column in range(BITS):
             volts = "{vdd}" if (array_read_word(row) >> column) & 1 else "0"
             lines.append(f".ic v({array_node(row, column)})={volts}")
-    probes = [(row, column) for row in ARRAY_READ_ROWS for column in range(BITS)] + PROBES
-    nodes = [f"v({array_node(row, column, node)})" for row, column in probes for node in ("q", "qb")]
+    nodes = [f"v({array_node(row, column, node)})" for row, column in ARRAY_READ_PROBES for node in ("q", "qb")]
     return "\n".join(lines + wrap(".save", nodes)) + "\n"
 
 

@@ -822,7 +822,7 @@ class ArrayRead(unittest.TestCase):
 
     def setUp(self):
         self.schedule = pattern.Schedule("array_read", preload={row: pattern.array_read_word(row) for row in range(16)})
-        self.probes = [(row, column) for row in pattern.ARRAY_READ_ROWS for column in range(16)] + pattern.PROBES
+        self.probes = [(row, column) for row in (0, 15) for column in range(16)] + pattern.PROBES
         self.times = grid(14e-9, 0.01e-9)
         self.folder = tempfile.TemporaryDirectory()
         write_log(self.folder.name, 26.0)

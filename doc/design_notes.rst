@@ -231,7 +231,10 @@ Whole CI over its hour with the extracted array
       count to the iteration, and ``abstol=1e-11`` 1.5% fewer, so neither was kept. The cause is not
       found.
 
-   The CI time stays on the pending list with its figure.
+   The next whole run, on commit 59b8e34 with the same benches and figures, took 51.8 minutes
+   (3105 s) and 300 CPU minutes of macro runs against 354, so one whole run varies by about 15% on
+   this machine. The budget holds with about 8 minutes to spare, less than that scatter allows for,
+   and the churn at 0 C and 1.32 V is the first place to look for more.
 
 One cluster of events a cycle
    Inputs that changed a setup time before each edge, while the latches were open, set off the

@@ -61,7 +61,7 @@ coverage are in `doc/design_review.rst`, and the failures met while designing in
 ## Results
 
 Every figure below was printed by `signoff run` in the whole `.ci/run` of commit e65b6ee on a clean
-clone, 2026-12-25, from ngspice on the kit's models. The bitcell array in every bench that holds it
+clone, 2026-12-25, from ngspice on the kit's models, and again, unchanged, in that of commit 59b8e34. The bitcell array in every bench that holds it
 (all the macro benches, drv, stability and discharge) is the extracted layout, with each coupling
 capacitor taken to VSS at both ends (see Layout below). The other blocks, and the 16-cell column of
 the drv bench, are schematics with junction areas and estimated wire loads. The array's own row
@@ -220,30 +220,29 @@ once let every stored 1 turn over unseen (design notes).
 A clock cycle of the whole macro costs about as much CPU with or without an access, so the budget is
 counted in cycles. Each bench prints `cpu_s`, the CPU time of its analyses on one thread (netlist
 parsing, about 6 s, is left out), and `.ci/run` lists it for every run. The figures below come from
-the `.ci/run` of commit e65b6ee, with eight runs side by side on eight cores, on the extracted array.
+the `.ci/run` of commit 59b8e34, with eight runs side by side on eight cores, on the extracted array.
 
 | Bench | Rows | Edges a run | Runs in CI | CPU time of one run |
 |---|---|---|---|---|
-| `function` | function_typical, function_corners | 34 | 10 | 7.7 to 9.3 min, 9.3 min at worst (ss) |
-| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 6.6 to 8.2 min, 13.8 to 15.3 min at ss and sf 1.32 V |
-| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.2 to 3.7 min, 6.8 min at ss and sf 1.32 V |
-| `wake` | wake_time, wake_first_read, wake_restore_margin | 32 and a 150 us hold | 5 | 7.0 to 8.1 min |
-| `read_access` | read_access | 6 | 2 | 2.1 min (ss 0 C), 1.9 min (ss 100 C) |
-| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 3.9 min (ff) |
-| `active_power` | active_power | 21 | 1 | 5.1 min at tt |
+| `function` | function_typical, function_corners | 34 | 10 | 6.3 to 8.0 min, 8.0 min at worst (ss) |
+| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 5.3 to 6.5 min, 11.0 to 12.4 min at ss and sf 1.32 V |
+| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.1 to 3.7 min, 6.7 to 6.8 min at ss and sf 1.32 V |
+| `wake` | wake_time, wake_first_read, wake_restore_margin | 32 and a 150 us hold | 5 | 6.0 to 7.2 min |
+| `read_access` | read_access | 6 | 2 | 1.9 min (ss 0 C), 1.6 min (ss 100 C) |
+| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 3.4 min (ff) |
+| `active_power` | active_power | 21 | 1 | 4.4 min at tt |
 | `stability` | regulator_phase_margin, regulator_pass_current | operating point and .ac | 10 | 5 to 11 s of wall time |
-| `drv` (16-cell column, regulator, rail and array, one mismatch sample) | drv_guard | level passes and a slow rail ramp | 128 | 14 to 97 CPU-s of analysis, mean 31 s, and about 17 s more of loading for its eight passes |
-| `discharge` (rail, regulator and array) | discharge_floor, discharge_stuck_current | 20 us with DIS held high, 10 us after | 10 | 21 to 38 CPU-s |
-| `array_read` (array and 16 columns, `signoff/rs_array.toml`) | array_read_bitline | two reads | 6 | 36 to 46 CPU-s |
+| `drv` (16-cell column, regulator, rail and array, one mismatch sample) | drv_guard | level passes and a slow rail ramp | 128 | 12 to 83 CPU-s of analysis, mean 25 s, and about 16 s more of loading for its eight passes |
+| `discharge` (rail, regulator and array) | discharge_floor, discharge_stuck_current | 20 us with DIS held high, 10 us after | 10 | 24 to 40 CPU-s |
+| `array_read` (array and 16 columns, `signoff/rs_array.toml`) | array_read_bitline | two reads | 6 | 32 to 39 CPU-s |
 
-The macro runs took 354 CPU minutes in all (332 on the schematic array, in the `.ci/run` of commit
-d490e36). The whole `.ci/run` took 61.6 minutes (3698 s) on eight cores, over its budget of 60: the
-signoff run of `signoff/rsram.toml` took 3616 s and that of `signoff/rs_array.toml` 57 s. The
-runs, packed without a gap, would take 57.7 minutes of the eight cores, so the rest is the tail of
-the last runs. The drv runs cost about 11 CPU-s more than on the schematic array, in the passes that
-hold the array. The runs at 0 C and 1.32 V (ss and sf) take about twice the CPU of the other
-corners, because Newton needs thousands of iterations in the first microsecond of the hold, while
-the regulator's output climbs to VDDR (design notes). The planted faults took 18 s and 3 s.
+The macro runs took 300 CPU minutes in all, and the whole `.ci/run` took 51.8 minutes (3105 s) on
+eight cores: 3038 s for `signoff/rsram.toml` and 48 s for `signoff/rs_array.toml`. The same code one
+commit earlier (e65b6ee, whose figures are the same) took 354 CPU minutes and 61.6 minutes, so the
+CPU time of one run varies by about 15% from one whole run to the next on this machine. The runs at
+0 C and 1.32 V (ss and sf) take about twice the CPU of the other corners, because Newton needs
+thousands of iterations in the first microsecond of the hold, while the regulator's output climbs
+to VDDR (design notes). The planted faults took 16 s and 2 s.
 
 The block benches in `benches/blocks/` (column, rowdec, seq, rail) were used to design each block
 and are registered in the configuration without rows, so CI does not run them. Their measures are

@@ -56,11 +56,12 @@ def read_waveforms(path, with_time=False, probes=()):
     wanted = ["time", "v(vcell)"]
     for cell in range(CELLS):
         wanted += [f"v(x{cell}.q)", f"v(x{cell}.qb)"]
-    # signoff names a cell net of the extracted array xarray.xr0c0_q, and of the schematic xarray.xr0c0.q
+    # a cell net of the schematic array (xarray.xr0c0.q), or of the extracted one as signoff names it
     probe_names = {}
     for probe in probes:
         for node in ("q", "qb"):
-            found = [name for name in (f"v({probe}.{node})", f"v({probe}_{node})") if name in columns]
+            schematic = f"{probe}.{node}"
+            found = [f"v({name})" for name in (schematic, measure.extracted_name(schematic)) if f"v({name})" in columns]
             probe_names[probe, node] = found[0] if found else f"v({probe}.{node})"
     wanted += list(probe_names.values())
     missing = [name for name in wanted if name not in columns]

@@ -1,0 +1,237 @@
+`timescale 1ns / 1ps
+
+// Real-number model of the rsram macro for chip simulation.
+// The sleep and wake sequencer is the RTL itself. Around its outputs we model the 16 x 16 memory, the
+// output latch, the cell rail VCELL and the supply currents, with each rail phase written in closed
+// form from the value and time at which the phase began. Every parameter below is a real with its
+// typical (tt 1.2 V 27 C) value and can be set at run time as +name=value, the lines of model.params.
+module rsram (
+    input  logic        CLK, RSTN, SLEEP, CE, WE,
+    input  logic [3:0]  ADDR,
+    input  logic [15:0] DIN,
+    output logic [15:0] DOUT,
+    output logic        READY,
+    input  logic [1:0]  TRIM,
+    input  real         VDD, VDDR, VREF, IBIAS,
+    output real         VCELL, I_VDD, I_VDDR
+);
+
+    // array leakage, VCELL and n-well currents together, model bench array run
+    real i_array_vddr_a = 11.0e-9;       // at 1.2 V
+    real i_array_ret_a = 2.0e-9;         // at v_array_ret_v
+    real v_array_ret_v = 0.4375;
+    real v_array_ref_v = 1.2;
+
+    // regulator and rail in RETAIN, model bench regulator run
+    real i_reg_vddr_a = 30.0e-9;         // VDDR current of regulator and rail, tail and sink included
+    real i_bias_a = 10.6e-9;             // IBIAS pin current that i_reg_vddr_a was taken at
+    real i_header_a = 0.5e-9;            // header off-leakage into VCELL at the level, rail run
+    real v_level_offset_v = 0.0033;      // regulated level less VREF + trim_step_v x (TRIM - 1.5)
+    real trim_step_v = 0.022;            // tt 27 C step of the trim level table
+
+    // rail transients, model bench reference run
+    real v_landing_v = 0.53;             // VCELL when DIS falls
+    real tau_discharge_s = 10e-9;        // from DIS rising, towards the landing
+    real settle_slope_v_per_s = 2.0e3;   // landing to 20 mV above the level
+    real tau_restore_s = 1.5e-9;         // gives the time to 30 mV below VDDR from the level
+    real tau_regulate_s = 0.2e-6;        // pull-up from below the level, which no bench reaches
+    real e_sleep_wake_j = 9.0e-12;       // one settled sleep and wake over the steady powers
+
+    // cells and periphery
+    real v_drv_v = 0.23;                 // drv bench, 437.5 mV level less the smallest guard of 207.4 mV
+    real v_restored_v = 0.030;           // READY rises only once VCELL is this close to VDDR
+    real t_access_s = 2.53e-9;           // read_access at ss 1.08 V 0 C, the slowest
+    real t_ready_s = 0.3e-9;             // sequencer clock to output in the macro benches
+    real i_vdd_leak_a = 24e-9;           // 2.43 uA of sleep_current at ff 100 C, scaled by device leakage to tt 27 C
+    real e_access_j = 2.47e-12;          // active_power, 246.9 uW at 100 MHz
+    real t_access_pulse_s = 10e-9;       // an access's charge is drawn over one clock period
+
+    // sampling of the closed forms
+    real step_fast_s = 0.1e-9;
+    real step_settle_s = 50e-9;
+    real step_idle_s = 1e-6;
+
+    initial begin
+        void'($value$plusargs("i_array_vddr_a=%g", i_array_vddr_a));
+        void'($value$plusargs("i_array_ret_a=%g", i_array_ret_a));
+        void'($value$plusargs("v_array_ret_v=%g", v_array_ret_v));
+        void'($value$plusargs("v_array_ref_v=%g", v_array_ref_v));
+        void'($value$plusargs("i_reg_vddr_a=%g", i_reg_vddr_a));
+        void'($value$plusargs("i_bias_a=%g", i_bias_a));
+        void'($value$plusargs("i_header_a=%g", i_header_a));
+        void'($value$plusargs("v_level_offset_v=%g", v_level_offset_v));
+        void'($value$plusargs("trim_step_v=%g", trim_step_v));
+        void'($value$plusargs("v_landing_v=%g", v_landing_v));
+        void'($value$plusargs("tau_discharge_s=%g", tau_discharge_s));
+        void'($value$plusargs("settle_slope_v_per_s=%g", settle_slope_v_per_s));
+        void'($value$plusargs("tau_restore_s=%g", tau_restore_s));
+        void'($value$plusargs("tau_regulate_s=%g", tau_regulate_s));
+        void'($value$plusargs("e_sleep_wake_j=%g", e_sleep_wake_j));
+        void'($value$plusargs("v_drv_v=%g", v_drv_v));
+        void'($value$plusargs("v_restored_v=%g", v_restored_v));
+        void'($value$plusargs("t_access_s=%g", t_access_s));
+        void'($value$plusargs("t_ready_s=%g", t_ready_s));
+        void'($value$plusargs("i_vdd_leak_a=%g", i_vdd_leak_a));
+        void'($value$plusargs("e_access_j=%g", e_access_j));
+        void'($value$plusargs("t_access_pulse_s=%g", t_access_pulse_s));
+        void'($value$plusargs("step_fast_s=%g", step_fast_s));
+        void'($value$plusargs("step_settle_s=%g", step_settle_s));
+        void'($value$plusargs("step_idle_s=%g", step_idle_s));
+    end
+
+    // sequencer
+    logic ready_seq, acc_en, slp_bl, reg_en, hdr_off, dis;
+
+    rsram_seq seq (
+        .CLK    (CLK),
+        .RSTN   (RSTN),
+        .SLEEP  (SLEEP),
+        .READY  (ready_seq),
+        .ACC_EN (acc_en),
+        .SLP_BL (slp_bl),
+        .REG_EN (reg_en),
+        .HDR_OFF(hdr_off),
+        .DIS    (dis)
+    );
+
+    always @(ready_seq) READY <= #(t_ready_s * 1e9) ready_seq;
+
+    // memory and output latch
+    // ACC_EN is sampled before the sequencer's own update at the same edge, so the access taken with
+    // SLEEP=1 completes and one held while READY was low is dropped, as in the macro.
+    logic [15:0] memory [16];
+    logic [15:0] word;
+
+    always @(posedge CLK) begin
+        if (acc_en && CE) begin
+            if (WE) begin
+                memory[ADDR] <= DIN;
+            end else begin
+                word = VCELL > VDDR - v_restored_v ? memory[ADDR] : 'x;
+                DOUT <= #(t_access_s * 1e9) word;
+            end
+        end
+    end
+
+    // cell rail
+    typedef enum int {RESTORE, DISCHARGE, SETTLE} phase_t;
+
+    phase_t phase = RESTORE;
+    real phase_start = 0.0;
+    real phase_v0 = 0.0;
+    real vcell_now = 0.0;
+
+    function automatic real level();
+        return VREF + trim_step_v * (real'(TRIM) - 1.5) + v_level_offset_v;
+    endfunction
+
+    // array current, exponential in VCELL between its two bench points
+    function automatic real array_current(real v);
+        return i_array_ret_a * (i_array_vddr_a / i_array_ret_a) ** ((v - v_array_ret_v) / (v_array_ref_v - v_array_ret_v));
+    endfunction
+
+    function automatic real rail_at(real t);
+        real target;
+        case (phase)
+            RESTORE:   return VDDR - (VDDR - phase_v0) * $exp(-t / tau_restore_s);
+            DISCHARGE: begin
+                if (phase_v0 <= v_landing_v) return phase_v0;
+                return v_landing_v + (phase_v0 - v_landing_v) * $exp(-t / tau_discharge_s);
+            end
+            default: begin
+                target = level();
+                if (phase_v0 >= target) return phase_v0 - settle_slope_v_per_s * t > target
+                                               ? phase_v0 - settle_slope_v_per_s * t : target;
+                return target - (target - phase_v0) * $exp(-t / tau_regulate_s);
+            end
+        endcase
+    endfunction
+
+    function automatic phase_t phase_of(logic header_off, logic discharge);
+        if (discharge) return DISCHARGE;
+        if (header_off) return SETTLE;
+        return RESTORE;
+    endfunction
+
+    // supply currents
+    // The restore is charged with the energy of a whole settled sleep and wake, spread over the
+    // rail's drop, so a short sleep that never reached the level costs its share of it.
+    function automatic real vddr_current(real v);
+        real current, drop;
+        current = array_current(v);
+        if (reg_en) current += IBIAS > 0.0 ? i_reg_vddr_a * IBIAS / i_bias_a : 0.0;
+        if (phase == RESTORE) begin
+            drop = VDDR - level();
+            if (drop > 0.1) current += e_sleep_wake_j / (VDDR * drop) * (VDDR - v) / tau_restore_s;
+        end
+        return current;
+    endfunction
+
+    real vdd_access = 0.0;
+    int accesses_open = 0;
+
+    // idle clock cycles draw leakage only, since no bench measures their energy yet
+    always @(posedge CLK) begin
+        if (acc_en && CE && VDD > 0.0) begin
+            accesses_open++;
+            vdd_access = e_access_j / (VDD * t_access_pulse_s);
+            #(t_access_pulse_s * 1e9);
+            accesses_open--;
+            if (accesses_open == 0) vdd_access = 0.0;
+        end
+    end
+
+    assign I_VDD = i_vdd_leak_a + vdd_access;
+
+    // rail update, at every control change and on a step that follows the phase
+    event restart;
+    real step;
+
+    task automatic update();
+        real v;
+        v = rail_at(($realtime * 1e-9) - phase_start);
+        vcell_now = v;
+        VCELL = v;
+        I_VDDR = vddr_current(v);
+        if (v < v_drv_v) begin
+            for (int row = 0; row < 16; row++) memory[row] = 'x;
+        end
+    endtask
+
+    task automatic begin_phase();
+        update();
+        phase = phase_of(hdr_off, dis);
+        phase_start = $realtime * 1e-9;
+        phase_v0 = vcell_now;
+        update();
+        -> restart;
+    endtask
+
+    initial begin
+        VCELL = 0.0;
+        I_VDDR = 0.0;
+    end
+
+    always @(hdr_off, dis, reg_en, VDDR, VREF, TRIM, IBIAS) begin_phase();
+
+    always begin
+        case (phase)
+            RESTORE:   step = VDDR - vcell_now > 1e-9 ? step_fast_s : step_idle_s;
+            DISCHARGE: step = vcell_now - v_landing_v > 1e-6 ? step_fast_s : step_idle_s;
+            default:   step = vcell_now - level() > 1e-6 || level() - vcell_now > 1e-4 ? step_settle_s : step_idle_s;
+        endcase
+        fork
+            #(step * 1e9);
+            @(restart);
+        join_any
+        disable fork;
+        update();
+    end
+
+    // the rail cannot hold its level if the header leaks more than the sink and array draw
+    always @(posedge reg_en) begin
+        if (i_header_a > 2.0 * IBIAS + array_current(level()))
+            $display("rsram model: header leakage %g A exceeds the sink and array current, so VCELL would float above its level", i_header_a);
+    end
+
+endmodule

@@ -153,56 +153,49 @@ module rsram (
         return RESTORE;
     endfunction
 
-    // supply currents
+    // rail update, at every control change and on a step that follows the phase
+    event restart;
+    real step = 0.0;
+
+    function automatic real step_after(real v);
+        case (phase)
+            RESTORE:   return VDDR - v > 1e-9 ? step_fast_s : step_idle_s;
+            DISCHARGE: return v - v_landing_v > 1e-6 ? step_fast_s : step_idle_s;
+            default:   return v - level() > 1e-6 || level() - v > 1e-4 ? step_settle_s : step_idle_s;
+        endcase
+    endfunction
+
+    // VDDR current
     // The restore is charged with the energy of a whole settled sleep and wake, spread over the
-    // rail's drop, so a short sleep that never reached the level costs its share of it.
-    function automatic real vddr_current(real v);
+    // rail's drop, so a short sleep that never reached the level costs its share of it. I_VDDR is
+    // held over each step at its average, which keeps the charge exact on any step.
+    function automatic real vddr_current(real v, real v_next);
         real current, drop;
         current = array_current(v);
         if (reg_en) current += IBIAS > 0.0 ? i_reg_vddr_a * IBIAS / i_bias_a : 0.0;
         if (phase == RESTORE) begin
             drop = VDDR - level();
-            if (drop > 0.1) current += e_sleep_wake_j / (VDDR * drop) * (VDDR - v) / tau_restore_s;
+            if (drop > 0.1) current += e_sleep_wake_j / (VDDR * drop) * (v_next - v) / step;
         end
         return current;
     endfunction
 
-    real vdd_access = 0.0;
-    int accesses_open = 0;
-
-    // idle clock cycles draw leakage only, since no bench measures their energy yet
-    always @(posedge CLK) begin
-        if (acc_en && CE && VDD > 0.0) begin
-            accesses_open++;
-            vdd_access = e_access_j / (VDD * t_access_pulse_s);
-            #(t_access_pulse_s * 1e9);
-            accesses_open--;
-            if (accesses_open == 0) vdd_access = 0.0;
-        end
-    end
-
-    assign I_VDD = i_vdd_leak_a + vdd_access;
-
-    // rail update, at every control change and on a step that follows the phase
-    event restart;
-    real step;
-
     task automatic update();
-        real v;
-        v = rail_at(($realtime * 1e-9) - phase_start);
-        vcell_now = v;
-        VCELL = v;
-        I_VDDR = vddr_current(v);
-        if (v < v_drv_v) begin
+        real t;
+        t = $realtime * 1e-9 - phase_start;
+        vcell_now = rail_at(t);
+        step = step_after(vcell_now);
+        VCELL = vcell_now;
+        I_VDDR = vddr_current(vcell_now, rail_at(t + step));
+        if (vcell_now < v_drv_v) begin
             for (int row = 0; row < 16; row++) memory[row] = 'x;
         end
     endtask
 
     task automatic begin_phase();
-        update();
+        phase_v0 = rail_at($realtime * 1e-9 - phase_start);
         phase = phase_of(hdr_off, dis);
         phase_start = $realtime * 1e-9;
-        phase_v0 = vcell_now;
         update();
         -> restart;
     endtask
@@ -215,11 +208,6 @@ module rsram (
     always @(hdr_off, dis, reg_en, VDDR, VREF, TRIM, IBIAS) begin_phase();
 
     always begin
-        case (phase)
-            RESTORE:   step = VDDR - vcell_now > 1e-9 ? step_fast_s : step_idle_s;
-            DISCHARGE: step = vcell_now - v_landing_v > 1e-6 ? step_fast_s : step_idle_s;
-            default:   step = vcell_now - level() > 1e-6 || level() - vcell_now > 1e-4 ? step_settle_s : step_idle_s;
-        endcase
         fork
             #(step * 1e9);
             @(restart);
@@ -227,6 +215,23 @@ module rsram (
         disable fork;
         update();
     end
+
+    // VDD current
+    // Idle clock cycles draw leakage only, since no bench measures their energy yet.
+    real vdd_access = 0.0;
+    int accesses_open = 0;
+
+    always @(posedge CLK) begin
+        if (acc_en && CE && VDD > 0.0) begin
+            accesses_open++;
+            vdd_access = e_access_j / (VDD * t_access_pulse_s);
+            #(t_access_pulse_s * 1e9);
+            accesses_open--;
+            if (accesses_open == 0) vdd_access = 0.0;
+        end
+    end
+
+    assign I_VDD = i_vdd_leak_a + vdd_access;
 
     // the rail cannot hold its level if the header leaks more than the sink and array draw
     always @(posedge reg_en) begin

@@ -16,29 +16,31 @@ module rsram (
     output real         VCELL, I_VDD, I_VDDR
 );
 
-    // array leakage, VCELL and n-well currents together, model bench array run
-    real i_array_vddr_a = 11.0e-9;       // at 1.2 V
-    real i_array_ret_a = 2.0e-9;         // at v_array_ret_v
+    // Defaults are the model bench's figures at tt 1.2 V 27 C (model.params), unless said.
+
+    // array leakage, VCELL and n-well currents together, array run of the model bench
+    real i_array_vddr_a = 9.50e-9;       // at 1.2 V
+    real i_array_ret_a = 1.20e-9;        // at v_array_ret_v
     real v_array_ret_v = 0.4375;
     real v_array_ref_v = 1.2;
 
-    // regulator and rail in RETAIN, model bench regulator run
-    real i_reg_vddr_a = 30.0e-9;         // VDDR current of regulator and rail, tail and sink included
-    real i_bias_a = 10.6e-9;             // IBIAS pin current that i_reg_vddr_a was taken at
-    real i_header_a = 0.5e-9;            // header off-leakage into VCELL at the level, rail run
-    real v_level_offset_v = 0.0033;      // regulated level less VREF + trim_step_v x (TRIM - 1.5)
-    real trim_step_v = 0.022;            // tt 27 C step of the trim level table
+    // regulator and rail in RETAIN, regulator and rail runs of the model bench
+    real i_reg_vddr_a = 87.8e-9;         // VDDR current of regulator and rail, tail and sink included
+    real i_bias_a = 10.78e-9;            // IBIAS pin current that i_reg_vddr_a was taken at
+    real i_header_a = 0.196e-9;          // header off-leakage into VCELL at the level
+    real v_level_offset_v = 0.00342;     // regulated level less VREF + trim_step_v x (TRIM - 1.5)
+    real trim_step_v = 0.02199;          // level step between the regulators at codes 1 and 2
 
-    // rail transients, model bench reference run
-    real v_landing_v = 0.53;             // VCELL when DIS falls
-    real tau_discharge_s = 10e-9;        // from DIS rising, towards the landing
-    real settle_slope_v_per_s = 2.0e3;   // landing to 20 mV above the level
-    real tau_restore_s = 1.5e-9;         // gives the time to 30 mV below VDDR from the level
+    // rail transients, reference sleep of the model bench
+    real v_landing_v = 0.5767;           // VCELL when DIS falls
+    real tau_discharge_s = 10.6e-9;      // from DIS rising, towards the landing
+    real settle_slope_v_per_s = 2039.0;  // landing to 20 mV above the settled rail
+    real tau_restore_s = 1.66e-9;        // gives the time from the level to 30 mV below VDDR
     real tau_regulate_s = 0.2e-6;        // pull-up from below the level, which no bench reaches
-    real e_sleep_wake_j = 9.0e-12;       // one settled sleep and wake over the steady powers
+    real e_sleep_wake_j = 8.97e-12;      // one settled sleep and wake over the steady powers
 
     // cells and periphery
-    real v_drv_v = 0.23;                 // drv bench, 437.5 mV level less the smallest guard of 207.4 mV
+    real v_drv_v = 0.25;                 // bounds the drv bench's worst column, levels up to 453.8 mV with guards of at least 207.4 mV
     real v_restored_v = 0.030;           // READY rises only once VCELL is this close to VDDR
     real t_access_s = 2.53e-9;           // read_access at ss 1.08 V 0 C, the slowest
     real t_ready_s = 0.3e-9;             // sequencer clock to output in the macro benches
@@ -167,15 +169,20 @@ module rsram (
 
     // VDDR current
     // The restore is charged with the energy of a whole settled sleep and wake, spread over the
-    // rail's drop, so a short sleep that never reached the level costs its share of it. I_VDDR is
-    // held over each step at its average, which keeps the charge exact on any step.
+    // rail's drop, so a short sleep that never reached the level costs its share of it. That energy
+    // already counts the rail's own charge spent above the level, so with the header off the array
+    // is charged at the level at most. I_VDDR is held over each step at its average, which keeps
+    // the charge exact on any step.
     function automatic real vddr_current(real v, real v_next);
         real current, drop;
-        current = array_current(v);
-        if (reg_en) current += IBIAS > 0.0 ? i_reg_vddr_a * IBIAS / i_bias_a : 0.0;
+        if (reg_en) current = IBIAS > 0.0 ? i_reg_vddr_a * IBIAS / i_bias_a : 0.0;
+        else current = 0.0;
         if (phase == RESTORE) begin
+            current += array_current(v);
             drop = VDDR - level();
             if (drop > 0.1) current += e_sleep_wake_j / (VDDR * drop) * (v_next - v) / step;
+        end else begin
+            current += array_current(v < level() ? v : level());
         end
         return current;
     endfunction

@@ -30,6 +30,7 @@ SLEEP_S = 200e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*")
+ASSIGNMENT = re.compile(r"\s*[A-Za-z_]\w*\s*=")
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such (command|vector)|"
     r"is not a valid .* line|undefined parameter|unable to open|ic on non-existent node|"
@@ -167,11 +168,13 @@ def sleep_figures(waves, params, vdd):
 # model figures
 
 def parse_model(text):
-    """The name = number lines that benches/model_tb.sv prints."""
+    """The name = number lines that benches/model_tb.sv prints. Icarus's own lines are passed over."""
     values = {}
     for line in text.split("\n"):
         match = FIGURE.fullmatch(line)
         if not match:
+            if ASSIGNMENT.match(line):
+                raise MeasureError(f"the model printed an unreadable figure: {line.strip()!r}")
             continue
         name, value = match[1], float(match[2])
         if name in values:

@@ -101,8 +101,11 @@ module rsram (
     // memory and output latch
     // ACC_EN is sampled before the sequencer's own update at the same edge, so the access taken with
     // SLEEP=1 completes and one held while READY was low is dropped, as in the macro.
+    // The output latch powers up holding zeros here, so that a reset test sees no unknown on DOUT.
     logic [15:0] memory [16];
     logic [15:0] word;
+
+    initial DOUT = '0;
 
     always @(posedge CLK) begin
         if (acc_en && CE) begin

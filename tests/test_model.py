@@ -452,17 +452,27 @@ class ModelInIcarus(unittest.TestCase):
             figures, _ = model.run_model(Path(folder), dict(TYPICAL, **changes), VDD, 1)
         return figures
 
-    def test_write_and_read_back(self):
+    def run_bench(self, name):
         require_icarus(self)
-        sources = [CASES / "write_read_tb.sv", ROOT / "model" / "rsram.sv", ROOT / "rtl" / "rsram_seq.sv"]
+        sources = [CASES / name, ROOT / "model" / "rsram.sv", ROOT / "rtl" / "rsram_seq.sv"]
         with tempfile.TemporaryDirectory() as folder:
             compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", *map(str, sources)], cwd=folder,
                                       capture_output=True, text=True)
             self.assertEqual(compiled.returncode, 0, compiled.stderr)
             ran = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=folder, capture_output=True, text=True)
-        self.assertIn("before = 0", ran.stdout)
-        self.assertIn("after = 1", ran.stdout)
-        self.assertIn("held = 1", ran.stdout)
+        self.assertEqual(ran.returncode, 0, ran.stderr)
+        return ran.stdout
+
+    def test_write_and_read_back(self):
+        output = self.run_bench("write_read_tb.sv")
+        self.assertIn("before = 0", output)
+        self.assertIn("after = 1", output)
+        self.assertIn("held = 1", output)
+
+    def test_accesses_around_sleep(self):
+        output = self.run_bench("sleep_edge_tb.sv")
+        for line in ("reset_dout_known = 1", "read_at_sleep = 1", "write_while_not_ready_ignored = 1", "vcell_restored = 1"):
+            self.assertIn(line, output)
 
     def test_sleep_holds_the_data(self):
         found = self.run_model()

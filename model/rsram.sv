@@ -227,17 +227,24 @@ module rsram (
     end
 
     // VDD current
-    // Idle clock cycles draw leakage only, since no bench measures their energy yet.
+    // Idle clock cycles draw leakage only, since no bench measures their energy yet. Each access
+    // adds its pulse in its own thread, so back-to-back accesses overlap rather than miss an edge.
     real vdd_access = 0.0;
     int accesses_open = 0;
 
+    task automatic access_pulse(real current);
+        accesses_open++;
+        vdd_access += current;
+        #(t_access_pulse_s * 1e9);
+        accesses_open--;
+        vdd_access = accesses_open ? vdd_access - current : 0.0;
+    endtask
+
     always @(posedge CLK) begin
         if (acc_en && CE && VDD > 0.0) begin
-            accesses_open++;
-            vdd_access = e_access_j / (VDD * t_access_pulse_s);
-            #(t_access_pulse_s * 1e9);
-            accesses_open--;
-            if (accesses_open == 0) vdd_access = 0.0;
+            fork
+                access_pulse(e_access_j / (VDD * t_access_pulse_s));
+            join_none
         end
     end
 

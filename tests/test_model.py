@@ -468,6 +468,8 @@ class ModelInIcarus(unittest.TestCase):
         self.assertIn("before = 0", output)
         self.assertIn("after = 1", output)
         self.assertIn("held = 1", output)
+        for line in ("first_access_current = 1", "second_access_current = 1", "idle_current = 1"):
+            self.assertIn(line, output)
 
     def test_accesses_around_sleep(self):
         output = self.run_bench("sleep_edge_tb.sv")

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Writes two words, reads one back and prints DOUT around the read, through a write and idle cycles
+// Writes two words, reads one back and prints DOUT around the read, through a write and idle cycles,
+// then the VDD current of two back-to-back writes
 module write_read_tb;
 
     logic        CLK = 1'b0, RSTN = 1'b0, SLEEP = 1'b0, CE = 1'b0, WE = 1'b0;
@@ -49,6 +50,20 @@ module write_read_tb;
         access(1'b1, 9, 16'h0000);
         repeat (3) @(negedge CLK);
         $display("held = %0d", DOUT === 16'h3c5a);
+
+        // two writes on consecutive edges, each drawing its access charge from VDD
+        CE = 1'b1;
+        WE = 1'b1;
+        ADDR = 4'd1;
+        @(negedge CLK);
+        $display("first_access_current = %0d", I_VDD > 100e-6);
+        ADDR = 4'd3;
+        @(negedge CLK);
+        CE = 1'b0;
+        WE = 1'b0;
+        $display("second_access_current = %0d", I_VDD > 100e-6);
+        @(negedge CLK);
+        $display("idle_current = %0d", I_VDD < 1e-6);
         $finish;
     end
 

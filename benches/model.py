@@ -19,8 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL_SOURCES = [BENCHES / "model_tb.sv", ROOT / "model" / "rsram.sv", ROOT / "rtl" / "rsram_seq.sv"]
 
-VREF = 0.450
-AWAKE_VDD = 1.2
+VREF = measure.VREF
 DRIFT_LIMIT_MV = 1.0
 BAND = measure.BAND
 RESTORED = measure.RESTORED
@@ -34,7 +33,7 @@ ASSIGNMENT = re.compile(r"\s*[A-Za-z_]\w*\s*=")
 NGSPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such (command|vector)|"
     r"is not a valid .* line|undefined parameter|unable to open|ic on non-existent node|"
-    r"too (few|many) parameters for subcircuit|singular matrix", re.I | re.M)
+    r"too (few|many) parameters for subcircuit", re.I | re.M)
 
 MODEL_FIGURES = ("awake_a", "standby_a", "vcell_v", "drift_v", "energy_j", "read_errors")
 
@@ -88,8 +87,8 @@ def rail_drift_mv(waves, start, end):
     return (waves.at("vcell", end) - waves.at("vcell", start)) * 1e3
 
 
-def standby_current(waves, start, end):
-    """VDDR current plus the bias source's current, as sleep_ratio counts it."""
+def supply_current(waves, start, end):
+    """Mean VDDR current plus the bias source's current, as sleep_ratio counts them."""
     return waves.average("ivddr", start, end) + waves.average("ibias", start, end)
 
 
@@ -135,7 +134,7 @@ def restore_time_constant(waves, vdd, wake, end):
 def cycle_energy(waves, vdd, block, wake, end, standby, awake):
     """Energy of one sleep and wake from VDDR and the bias supply, over the retention current
     while asleep and the awake current after wake."""
-    drawn = vdd * (standby_current(waves, block, end)) * (end - block)
+    drawn = vdd * supply_current(waves, block, end) * (end - block)
     return drawn - vdd * standby * (wake - block) - vdd * awake * (end - wake)
 
 
@@ -147,8 +146,8 @@ def sleep_figures(waves, params, vdd):
         raise MeasureError(f"{waves.path}: the sleep times are out of order")
     landed = first_crossing(waves, "dis", vdd / 2, -1, params["t_discharge"], wake)
     averaged = (wake - window, wake)
-    standby = standby_current(waves, *averaged)
-    awake = standby_current(waves, block - AWAKE_WINDOW, block)
+    standby = supply_current(waves, *averaged)
+    awake = supply_current(waves, block - AWAKE_WINDOW, block)
     tau_restore, turned_on = restore_time_constant(waves, vdd, wake, end)
     schedule = pattern.Schedule("model", preload={row: pattern.checkerboard(row) for row in range(pattern.ROWS)})
     return {

@@ -8,7 +8,8 @@ TRIM_SAMPLES ?= 32
 TRIM_SPICE ?= design/trim.spice
 TRIM_RECORD ?= doc/trim.rst
 
-.PHONY: all seq array layout extracted layout_png stimuli test signoff sleep_typical trim_levels trim crossings pending clean
+.PHONY: all seq array layout extracted layout_png stimuli test signoff sleep_typical trim_levels trim crossings pending clean \
+	sequencer sequencer_flow
 
 all: seq array stimuli layout extracted
 
@@ -56,6 +57,14 @@ test: seq
 
 signoff: all
 	signoff run signoff/rsram.toml
+
+# sequencer bench and reset test in Icarus, on the RTL and the synthesised netlist
+sequencer: seq
+	signoff sim signoff/rsram.toml sequencer --out build/sequencer
+
+# sequencer through the stock OpenROAD flow, with its routing and slack at slow and fast
+sequencer_flow:
+	signoff sim signoff/rsram.toml sequencer_flow --out build/sequencer_flow
 
 # sleep ratio at the typical corner, 27 and 100 C, beside the row's fast corner; about 4 CPU minutes a run
 sleep_typical: all

@@ -222,6 +222,10 @@ module sequencer_tb;
         end else begin
             read(round % 16);
         end
+        if (stop_in[ACTIVE]) begin
+            stop_clock(55.0);
+            expect_state(ACTIVE);
+        end
         step();
         if (round % 2 == 0) begin
             #3 check_dout("after the read at the SLEEP edge");
@@ -348,7 +352,7 @@ module sequencer_tb;
         step(3);
         expect_state(RETAIN);
         wake("after a sleep");
-        enter_sleep(RETAIN, DISCHARGE_CYCLES, 6'b111100, 2);
+        enter_sleep(RETAIN, DISCHARGE_CYCLES, 6'b111110, 2);
         wake("after a sleep with the clock stopped in every state");
 
         // SLEEP released in each state of the entry, and in each DISCHARGE cycle

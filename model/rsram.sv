@@ -16,29 +16,31 @@ module rsram (
     output real         VCELL, I_VDD, I_VDDR
 );
 
-    // array leakage, VCELL and n-well currents together, model bench array run
-    real i_array_vddr_a = 11.0e-9;       // at 1.2 V
-    real i_array_ret_a = 2.0e-9;         // at v_array_ret_v
+    // Defaults are the model bench's figures at tt 1.2 V 27 C (model.params), unless said.
+
+    // array leakage, VCELL and n-well currents together, array run of the model bench
+    real i_array_vddr_a = 9.50e-9;       // at 1.2 V
+    real i_array_ret_a = 1.20e-9;        // at v_array_ret_v
     real v_array_ret_v = 0.4375;
     real v_array_ref_v = 1.2;
 
-    // regulator and rail in RETAIN, model bench regulator run
-    real i_reg_vddr_a = 30.0e-9;         // VDDR current of regulator and rail, tail and sink included
-    real i_bias_a = 10.6e-9;             // IBIAS pin current that i_reg_vddr_a was taken at
-    real i_header_a = 0.5e-9;            // header off-leakage into VCELL at the level, rail run
-    real v_level_offset_v = 0.0033;      // regulated level less VREF + trim_step_v x (TRIM - 1.5)
-    real trim_step_v = 0.022;            // tt 27 C step of the trim level table
+    // regulator and rail in RETAIN, regulator and rail runs of the model bench
+    real i_reg_vddr_a = 87.8e-9;         // VDDR current of regulator and rail, tail and sink included
+    real i_bias_a = 10.78e-9;            // IBIAS pin current that i_reg_vddr_a was taken at
+    real i_header_a = 0.196e-9;          // header off-leakage into VCELL at the level
+    real v_level_offset_v = 0.00342;     // regulated level less VREF + trim_step_v x (TRIM - 1.5)
+    real trim_step_v = 0.02199;          // level step between the regulators at codes 1 and 2
 
-    // rail transients, model bench reference run
-    real v_landing_v = 0.53;             // VCELL when DIS falls
-    real tau_discharge_s = 10e-9;        // from DIS rising, towards the landing
-    real settle_slope_v_per_s = 2.0e3;   // landing to 20 mV above the level
-    real tau_restore_s = 1.5e-9;         // gives the time to 30 mV below VDDR from the level
+    // rail transients, reference sleep of the model bench
+    real v_landing_v = 0.5767;           // VCELL when DIS falls
+    real tau_discharge_s = 10.6e-9;      // from DIS rising, towards the landing
+    real settle_slope_v_per_s = 2039.0;  // landing to 20 mV above the settled rail
+    real tau_restore_s = 1.66e-9;        // gives the time from the level to 30 mV below VDDR
     real tau_regulate_s = 0.2e-6;        // pull-up from below the level, which no bench reaches
-    real e_sleep_wake_j = 9.0e-12;       // one settled sleep and wake over the steady powers
+    real e_sleep_wake_j = 8.97e-12;      // one settled sleep and wake over the steady powers
 
     // cells and periphery
-    real v_drv_v = 0.23;                 // drv bench, 437.5 mV level less the smallest guard of 207.4 mV
+    real v_drv_v = 0.25;                 // bounds the drv bench's worst column, levels up to 453.8 mV with guards of at least 207.4 mV
     real v_restored_v = 0.030;           // READY rises only once VCELL is this close to VDDR
     real t_access_s = 2.53e-9;           // read_access at ss 1.08 V 0 C, the slowest
     real t_ready_s = 0.3e-9;             // sequencer clock to output in the macro benches
@@ -99,8 +101,11 @@ module rsram (
     // memory and output latch
     // ACC_EN is sampled before the sequencer's own update at the same edge, so the access taken with
     // SLEEP=1 completes and one held while READY was low is dropped, as in the macro.
+    // The output latch powers up holding zeros here, so that a reset test sees no unknown on DOUT.
     logic [15:0] memory [16];
     logic [15:0] word;
+
+    initial DOUT = '0;
 
     always @(posedge CLK) begin
         if (acc_en && CE) begin
@@ -153,56 +158,54 @@ module rsram (
         return RESTORE;
     endfunction
 
-    // supply currents
+    // rail update, at every control change and on a step that follows the phase
+    event restart;
+    real step = 0.0;
+
+    function automatic real step_after(real v);
+        case (phase)
+            RESTORE:   return VDDR - v > 1e-9 ? step_fast_s : step_idle_s;
+            DISCHARGE: return v - v_landing_v > 1e-6 ? step_fast_s : step_idle_s;
+            default:   return v - level() > 1e-6 || level() - v > 1e-4 ? step_settle_s : step_idle_s;
+        endcase
+    endfunction
+
+    // VDDR current
     // The restore is charged with the energy of a whole settled sleep and wake, spread over the
-    // rail's drop, so a short sleep that never reached the level costs its share of it.
-    function automatic real vddr_current(real v);
+    // rail's drop, so a short sleep that never reached the level costs its share of it. That energy
+    // already counts the rail's own charge spent above the level, so with the header off the array
+    // is charged at the level at most. I_VDDR is held over each step at its average, which keeps
+    // the charge exact on any step.
+    function automatic real vddr_current(real v, real v_next);
         real current, drop;
-        current = array_current(v);
-        if (reg_en) current += IBIAS > 0.0 ? i_reg_vddr_a * IBIAS / i_bias_a : 0.0;
+        if (reg_en) current = IBIAS > 0.0 ? i_reg_vddr_a * IBIAS / i_bias_a : 0.0;
+        else current = 0.0;
         if (phase == RESTORE) begin
+            current += array_current(v);
             drop = VDDR - level();
-            if (drop > 0.1) current += e_sleep_wake_j / (VDDR * drop) * (VDDR - v) / tau_restore_s;
+            if (drop > 0.1) current += e_sleep_wake_j / (VDDR * drop) * (v_next - v) / step;
+        end else begin
+            current += array_current(v < level() ? v : level());
         end
         return current;
     endfunction
 
-    real vdd_access = 0.0;
-    int accesses_open = 0;
-
-    // idle clock cycles draw leakage only, since no bench measures their energy yet
-    always @(posedge CLK) begin
-        if (acc_en && CE && VDD > 0.0) begin
-            accesses_open++;
-            vdd_access = e_access_j / (VDD * t_access_pulse_s);
-            #(t_access_pulse_s * 1e9);
-            accesses_open--;
-            if (accesses_open == 0) vdd_access = 0.0;
-        end
-    end
-
-    assign I_VDD = i_vdd_leak_a + vdd_access;
-
-    // rail update, at every control change and on a step that follows the phase
-    event restart;
-    real step;
-
     task automatic update();
-        real v;
-        v = rail_at(($realtime * 1e-9) - phase_start);
-        vcell_now = v;
-        VCELL = v;
-        I_VDDR = vddr_current(v);
-        if (v < v_drv_v) begin
+        real t;
+        t = $realtime * 1e-9 - phase_start;
+        vcell_now = rail_at(t);
+        step = step_after(vcell_now);
+        VCELL = vcell_now;
+        I_VDDR = vddr_current(vcell_now, rail_at(t + step));
+        if (vcell_now < v_drv_v) begin
             for (int row = 0; row < 16; row++) memory[row] = 'x;
         end
     endtask
 
     task automatic begin_phase();
-        update();
+        phase_v0 = rail_at($realtime * 1e-9 - phase_start);
         phase = phase_of(hdr_off, dis);
         phase_start = $realtime * 1e-9;
-        phase_v0 = vcell_now;
         update();
         -> restart;
     endtask
@@ -215,11 +218,6 @@ module rsram (
     always @(hdr_off, dis, reg_en, VDDR, VREF, TRIM, IBIAS) begin_phase();
 
     always begin
-        case (phase)
-            RESTORE:   step = VDDR - vcell_now > 1e-9 ? step_fast_s : step_idle_s;
-            DISCHARGE: step = vcell_now - v_landing_v > 1e-6 ? step_fast_s : step_idle_s;
-            default:   step = vcell_now - level() > 1e-6 || level() - vcell_now > 1e-4 ? step_settle_s : step_idle_s;
-        endcase
         fork
             #(step * 1e9);
             @(restart);
@@ -227,6 +225,30 @@ module rsram (
         disable fork;
         update();
     end
+
+    // VDD current
+    // Idle clock cycles draw leakage only, since no bench measures their energy yet. Each access
+    // adds its pulse in its own thread, so back-to-back accesses overlap rather than miss an edge.
+    real vdd_access = 0.0;
+    int accesses_open = 0;
+
+    task automatic access_pulse(real current);
+        accesses_open++;
+        vdd_access += current;
+        #(t_access_pulse_s * 1e9);
+        accesses_open--;
+        vdd_access = accesses_open ? vdd_access - current : 0.0;
+    endtask
+
+    always @(posedge CLK) begin
+        if (acc_en && CE && VDD > 0.0) begin
+            fork
+                access_pulse(e_access_j / (VDD * t_access_pulse_s));
+            join_none
+        end
+    end
+
+    assign I_VDD = i_vdd_leak_a + vdd_access;
 
     // the rail cannot hold its level if the header leaks more than the sink and array draw
     always @(posedge reg_en) begin

@@ -288,6 +288,7 @@ module sequencer_tb;
     endtask
 
     // reset with every input unknown or toggling
+    // sequencer outputs, and the model's READY and DOUT, whose latch powers up holding zeros
     task automatic count_unknowns(input string when);
         logic [6:0] values;
         string names [7];
@@ -298,6 +299,10 @@ module sequencer_tb;
                 $display("UNKNOWN %0.1f ns: %s is %b %s", $realtime, names[index], values[6 - index], when);
                 reset_unknowns++;
             end
+        end
+        if (^DOUT === 1'bx) begin
+            $display("UNKNOWN %0.1f ns: DOUT is %b %s", $realtime, DOUT, when);
+            reset_unknowns++;
         end
     endtask
 

@@ -9,7 +9,7 @@ read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
-# 5% derate on cells and nets, set here as well in case the SDC loses it
+# 5% derate on cells and nets, as in the SDC, so that the figures do not hang on the SDC alone
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 

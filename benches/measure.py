@@ -514,11 +514,8 @@ def active_power_figures(folder, vdd):
     return {"power_uw": power * 1e6, "read_errors": errors, "cpu_s": cpu_seconds(folder)}
 
 
-def stability_figures(folder, vdd):
-    """Phase margin of the loop gain that the deck writes as loop_re and loop_im over frequency."""
-    waves = load(Path(folder) / "stability_ac.dat")
-    operating = read_params(folder, "stability", ("dc_level_v", "level_v", "pass_current_na", "tail_drain_v"))
-    frequency = waves.time
+def loop_response(waves):
+    """Frequency, magnitude and phase in degrees, unwrapped from zero, of the loop gain loop_re + j loop_im."""
     magnitude = [math.hypot(re, im) for re, im in zip(waves["loop_re"], waves["loop_im"])]
     phase, previous = [], 0.0
     for re, im in zip(waves["loop_re"], waves["loop_im"]):
@@ -526,6 +523,14 @@ def stability_figures(folder, vdd):
         angle += 360 * round((previous - angle) / 360)
         phase.append(angle)
         previous = angle
+    return waves.time, magnitude, phase
+
+
+def stability_figures(folder, vdd):
+    """Phase margin of the loop gain that the deck writes as loop_re and loop_im over frequency."""
+    waves = load(Path(folder) / "stability_ac.dat")
+    operating = read_params(folder, "stability", ("dc_level_v", "level_v", "pass_current_na", "tail_drain_v"))
+    frequency, magnitude, phase = loop_response(waves)
     if abs(phase[0]) > 90:
         raise MeasureError(f"{waves.path}: the loop gain starts at {phase[0]:.0f} degrees, so the feedback is not negative")
     if magnitude[0] <= 1:

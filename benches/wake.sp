@@ -11,9 +11,10 @@ VDDR VDDR 0 {vdd}
 .tran 1u {tstop} 0 100n
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(ready) v(sleep) v(xdut.vcell) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
+save v(clk) v(ready) v(sleep) v(xdut.vcell) v(xdut.hdr_off) v(xdut.dis) v(xdut.reg_en) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) 
 run
 rusage time
 let vcell = v(xdut.vcell)

@@ -8,7 +8,7 @@ TRIM_SAMPLES ?= 32
 TRIM_SPICE ?= design/trim.spice
 TRIM_RECORD ?= doc/trim.rst
 
-.PHONY: all seq array layout extracted layout_png stimuli test signoff sleep_typical trim_levels trim crossings pending clean
+.PHONY: all seq array layout extracted layout_png stimuli test signoff sleep_typical trim_levels trim crossings plots pending clean
 
 all: seq array stimuli layout extracted
 
@@ -83,6 +83,17 @@ trim:
 # block benches at the crossings of the corners, JOBS simulations at once, into doc/corners.rst
 crossings: seq
 	$(PYTHON) scripts/crossings.py --out build/crossings --table doc/corners.rst -j $(JOBS)
+
+# Datasheet plots in doc/, from the folders that a whole sign-off run leaves. They are drawn with
+# Debian's matplotlib, which the system Python has and the project's own Python does not.
+PLOT_PYTHON ?= /usr/bin/python3
+PLOT_RUNS ?= build/signoff/rsram
+PLOTS ?= rail,timing,drv,loop,trim,model
+PLOT_LABEL ?=
+
+plots:
+	@test -n "$(PLOT_LABEL)" || { echo "make plots: set PLOT_LABEL to the run that made $(PLOT_RUNS), for example PLOT_LABEL='CI of 59b8e34'" >&2; exit 1; }
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(PLOT_RUNS) --label "$(PLOT_LABEL)" --only $(PLOTS) --out doc
 
 # LU.b and the wide-line metal spacing of the drawn array
 .PHONY: layout_rules

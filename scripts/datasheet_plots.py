@@ -38,11 +38,6 @@ class Run:
     changes: str
     folder: Path
 
-    def __str__(self):
-        text = f"{self.bench} at {self.corner}, {self.vdd:g} V, {self.temp:g} C"
-        text += f", {self.changes}" if self.changes else ""
-        return text + (f", sample {self.sample}" if self.sample is not None else "")
-
 
 POINT = re.compile(r"^(tt|ss|ff|sf|fs)(_.*)?$")
 TEMP = re.compile(r"_temp_(-?[0-9.]+)")
@@ -420,7 +415,7 @@ def model_points(folders, temps):
         if len(chosen) > 1:
             raise PlotError(f"{len(chosen)} runs of the model bench at tt {temp:g} C")
         folder = chosen[0].folder
-        figures = printed([folder / "post.log", folder / "command.log"], MODEL_FIGURES)
+        figures = printed([folder / name for name in ("post.log", "command.log", "run.log")], MODEL_FIGURES)
         point = ModelPoint(temp, *(figures[name] for name in MODEL_FIGURES))
         if not all(math.isfinite(value) and value > 0 for value in (point.sleep_ratio, point.standby_model_ua, point.awake_ua)):
             raise PlotError(f"{folder}: the sleep ratio and currents must be positive numbers")
@@ -625,7 +620,7 @@ def draw_trim(levels, source, path):
     axis.set_ylim(None, top + 0.012)
     figure.suptitle("Regulated level of each trim code (dashed: VREF + 25 mV x (code - 1.5))", fontsize=10)
     bottom = caption(figure, source)
-    figure.tight_layout(rect=(0, bottom, 0.92, 1))
+    figure.tight_layout(rect=(0, bottom, 1, 1))
     return save(figure, path)
 
 
@@ -683,10 +678,13 @@ def conditions_list(text):
     """ss:0,ff:100 as [("ss", 0.0), ("ff", 100.0)]."""
     found = []
     for word in text.split(","):
-        corner, colon, temp = word.partition(":")
-        if corner not in PROCESSES or not colon:
-            raise argparse.ArgumentTypeError(f"{word!r} is not CORNER:TEMPERATURE")
-        found.append((corner, float(temp)))
+        corner, _, temp = word.partition(":")
+        try:
+            if corner not in PROCESSES:
+                raise ValueError
+            found.append((corner, float(temp)))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{word!r} is not CORNER:TEMPERATURE") from None
     return found
 
 
@@ -719,7 +717,8 @@ def draw(arguments):
                 commit = re.search(r"commit (\w+)", made_by)
                 if not how or not commit:
                     raise PlotError(f"{source}: the line that says how the levels were made names no netlist or commit")
-                text = f"{source.name}, make trim_levels on the tree of commit {commit[1]}, stability bench ({how[1]})"
+                shown = source.resolve().relative_to(ROOT) if source.resolve().is_relative_to(ROOT) else source
+                text = f"{shown}, make trim_levels on the tree of commit {commit[1]}, stability bench ({how[1]})"
             made.append(draw_trim(levels, text, target))
         elif plot == "model":
             made.append(draw_model(model_points(folders, arguments.model_temps), arguments.label, target))

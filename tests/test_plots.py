@@ -243,8 +243,34 @@ class TrimLevels(unittest.TestCase):
         with self.assertRaises(plots.PlotError):
             plots.trim_table_rst(CASES / "nothing.rst")
 
+    def write_runs(self, folder, codes):
+        for code in codes:
+            run = Path(folder) / "spec" / "stability" / f"sf_temp_100.0_trim_code_{code}.0"
+            run.mkdir(parents=True)
+            nominal = plots.trim_levels.nominal(code)
+            (run / "stability.params").write_text(f"dc_level_v = {nominal + 0.01}\nlevel_v = {nominal}\n")
+
+    def test_known_runs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_runs(folder, (0, 1, 2, 3))
+            levels = plots.trim_table_runs(folder)
+        self.assertEqual(list(levels), [("sf", 100.0)])
+        self.assertEqual([round(level, 6) for level in levels["sf", 100.0]], [0.4225, 0.4475, 0.4725, 0.4975])
+
+    def test_runs_missing_a_code_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_runs(folder, (0, 1, 3))
+            with self.assertRaisesRegex(plots.PlotError, "code 2"):
+                plots.trim_table_runs(folder)
+
 
 class CommandLine(unittest.TestCase):
+    def test_conditions(self):
+        self.assertEqual(plots.conditions_list("ss:0,ff:100"), [("ss", 0.0), ("ff", 100.0)])
+        for text in ("ss", "xx:0", "ss:cold"):
+            with self.subTest(text=text), self.assertRaises(plots.argparse.ArgumentTypeError):
+                plots.conditions_list(text)
+
     def test_missing_folder_fails_before_drawing(self):
         with tempfile.TemporaryDirectory() as out:
             self.assertEqual(plots.main([str(CASES / "nothing"), "--label", "test", "--out", out]), 1)

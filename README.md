@@ -201,6 +201,17 @@ at 0 and 100 C and writes `design/trim.spice` and `doc/trim.rst`, `make trim_lev
 level table above, and `make crossings` runs the block benches at the crossings of the corners into
 `doc/corners.rst`. `JOBS=N` sets how many simulations run at once.
 
+`make plots PLOT_LABEL='CI of 59b8e34'` draws the datasheet's plots into `doc/` from
+`build/signoff/rsram/`, the folder that a whole sign-off run leaves (`PLOT_RUNS` names other folders,
+for example those of `signoff sim --out`). They show VCELL through sleep entry, hold and wake at ss and
+ff, the sleep and wake timing at tt, the worst DRV of every drv sample beside its regulated level, the
+regulator's loop gain at ff 100 C, the trim levels against temperature (from `doc/trim_levels.rst`)
+and the model's sleep ratio and break-even time. Every plot prints the label, so it must name the run
+that made the data, and says whether the data come from the schematic, the extracted array or the
+model. `scripts/datasheet_plots.py` stops with a message when a run that a plot needs is missing. It
+draws with Debian's matplotlib through `/usr/bin/python3` (`PLOT_PYTHON`). The tests of its readers
+run without matplotlib.
+
 ## Benches
 
 The macro benches (`benches/*.sp`) are plain ngspice decks. Their input drives and preloads are

@@ -130,8 +130,9 @@ def netlist_source(runs):
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
-def printed(paths, names):
-    """Values of the named figures, printed as 'name = number' in any of the logs. Other lines are left alone."""
+def printed(paths, names, optional=()):
+    """Values of the named figures, printed as 'name = number' in any of the logs, and of the optional
+    ones that were printed. Other lines are left alone."""
     found, read = {}, False
     for path in paths:
         if not path.is_file():
@@ -139,7 +140,7 @@ def printed(paths, names):
         read = True
         for number, line in enumerate(path.read_text(errors="replace").split("\n"), start=1):
             match = FIGURE.match(line)
-            if not match or match[1] not in names:
+            if not match or match[1] not in names and match[1] not in optional:
                 continue
             try:
                 value = float(match[2])
@@ -264,7 +265,7 @@ def timing(run):
 
 # DRV against the regulated level
 
-DRV_FIGURES = ("drv_mv", "level_108_mv", "level_132_mv", "guard_mv")
+DRV_FIGURES = ("drv_mv", "level_mv", "level_108_mv", "level_132_mv", "guard_mv")
 
 
 @dataclass
@@ -273,6 +274,7 @@ class DrvSample:
     drv_mv: float
     level_mv: float
     guard_mv: float
+    nominal_mv: float
 
 
 def drv_samples(folders, wanted):
@@ -294,7 +296,7 @@ def drv_samples(folders, wanted):
             if not all(map(math.isfinite, figures.values())):
                 raise PlotError(f"{run.folder / 'post.log'}: a figure is not finite")
             samples.append(DrvSample(run.sample, figures["drv_mv"], min(figures["level_108_mv"], figures["level_132_mv"]),
-                                     figures["guard_mv"]))
+                                     figures["guard_mv"], figures["level_mv"]))
         found[corner, temp] = samples
     counts = {len(samples) for samples in found.values()}
     if len(counts) > 1:
@@ -385,27 +387,27 @@ def trim_table_runs(folder):
 
 # model
 
-MODEL_FIGURES = ("sleep_ratio", "break_even_us", "standby_model_ua", "awake_ua")
+MODEL_FIGURES = ("sleep_ratio", "standby_model_ua", "awake_ua")
 
 
 @dataclass
 class ModelPoint:
     temp: float
     sleep_ratio: float
-    break_even_us: float
     standby_model_ua: float
     awake_ua: float
+    break_even_us: float = None
 
     @property
     def pays(self):
-        return math.isfinite(self.break_even_us) and self.break_even_us > 0
+        return self.break_even_us is not None
 
 
 def model_points(folders, temps):
     """The model's figures at tt at each temperature, from what its run printed.
 
-    Where sleep costs more than staying awake (a sleep ratio of one or more) the break-even time may be
-    printed as infinite, not a number, or negative; it is then drawn as never reached."""
+    The model bench prints no break_even_us where sleep costs at least as much as staying awake (a
+    sleep ratio of one or more), and only there."""
     runs = [run for run in runs_of(folders, "model") if run.corner == "tt" and not run.changes and run.sample is None]
     points = []
     for temp in temps:
@@ -415,12 +417,15 @@ def model_points(folders, temps):
         if len(chosen) > 1:
             raise PlotError(f"{len(chosen)} runs of the model bench at tt {temp:g} C")
         folder = chosen[0].folder
-        figures = printed([folder / name for name in ("post.log", "command.log", "run.log")], MODEL_FIGURES)
-        point = ModelPoint(temp, *(figures[name] for name in MODEL_FIGURES))
+        figures = printed([folder / name for name in ("post.log", "command.log", "run.log")], MODEL_FIGURES, ("break_even_us",))
+        point = ModelPoint(temp, *(figures[name] for name in MODEL_FIGURES), figures.get("break_even_us"))
         if not all(math.isfinite(value) and value > 0 for value in (point.sleep_ratio, point.standby_model_ua, point.awake_ua)):
             raise PlotError(f"{folder}: the sleep ratio and currents must be positive numbers")
-        if not point.pays and point.sleep_ratio < 1:
-            raise PlotError(f"{folder}: break_even_us is {point.break_even_us:g} where sleep saves current")
+        if point.pays != (point.sleep_ratio < 1):
+            raise PlotError(f"{folder}: a sleep ratio of {point.sleep_ratio:g} " +
+                            ("with a break-even time" if point.pays else "and no break-even time"))
+        if point.pays and not (math.isfinite(point.break_even_us) and point.break_even_us > 0):
+            raise PlotError(f"{folder}: break_even_us is {point.break_even_us:g}")
         points.append(point)
     return points
 
@@ -541,9 +546,12 @@ def draw_drv(folders, wanted, label, path):
         # a little vertical spread so that equal values stay visible
         spread = [0.04 * (number % 5 - 2) for number in range(count)]
         axis.scatter([sample.drv_mv for sample in samples], [row - 0.18 + offset for offset in spread], s=9,
-                     color="tab:red", label="worst cell DRV of the sample" if index == 0 else None)
+                     color="tab:red", label="worst DRV of the sample" if index == 0 else None)
         axis.scatter([sample.level_mv for sample in samples], [row + 0.18 + offset for offset in spread], s=9,
-                     color="tab:blue", label="regulated level (the lower of those at VDDR 1.08 and 1.32 V)" if index == 0 else None)
+                     color="tab:blue", label="regulated level, lower of VDDR 1.08 and 1.32 V" if index == 0 else None)
+        for nominal in sorted({sample.nominal_mv for sample in samples}):
+            axis.plot([nominal, nominal], [row - 0.35, row + 0.35], color="0.4", ls="--", lw=0.8,
+                      label="nominal level of the trim code" if index == 0 else None)
         smallest = min(samples, key=lambda sample: sample.guard_mv)
         axis.text(1.01, row, f"guard {smallest.guard_mv:.0f} mV\n(sample {smallest.sample})", transform=axis.get_yaxis_transform(),
                   fontsize=7, va="center")
@@ -552,12 +560,11 @@ def draw_drv(folders, wanted, label, path):
     axis.set_ylim(-0.7, len(found) - 0.3)
     axis.set_xlabel("rail voltage (mV)")
     axis.grid(True, axis="x", lw=0.4, color="0.85")
-    axis.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=2, frameon=False)
+    axis.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=3, frameon=False, columnspacing=1.0, handletextpad=0.3)
     count = len(next(iter(found.values())))
     figure.suptitle(f"Worst DRV and regulated level of each sample ({count} samples a condition)", fontsize=10)
-    bottom = caption(figure, f"drv bench, DRV of a 16-cell column (schematic), level of the regulator with the array "
-                             f"({netlist_source(runs)}) on the rail, run {label}. The guard is the level less the DRV at the "
-                             f"tighter VDDR end (the specification asks for {GUARD_MV:g} mV).")
+    bottom = caption(figure, f"drv bench: DRV of a 16-cell column (schematic), level with the array ({netlist_source(runs)}) on "
+                             f"the rail, run {label}. Guard: level less DRV at the tighter VDDR end, at least {GUARD_MV:g} mV.")
     figure.tight_layout(rect=(0, bottom, 1, 1))
     return save(figure, path)
 

@@ -158,6 +158,7 @@ class Drv(unittest.TestCase):
         self.assertEqual([sample.level_mv for sample in ss], [441.0, 439.0])
         self.assertEqual([sample.drv_mv for sample in ss], [200.0, 210.0])
         self.assertEqual([sample.guard_mv for sample in ss], [241.0, 229.0])
+        self.assertEqual([sample.nominal_mv for sample in ss], [437.5, 437.5])
         self.assertEqual([sample.level_mv for sample in found["ff", 100.0]], [430.0, 433.0])
 
     def test_missing_condition_fails(self):
@@ -198,6 +199,7 @@ class Model(unittest.TestCase):
         self.assertEqual([point.sleep_ratio for point in points], [3.97, 0.631])
         self.assertFalse(points[0].pays)
         self.assertTrue(points[1].pays)
+        self.assertIsNone(points[0].break_even_us)
         self.assertEqual(points[1].break_even_us, 182.5)
         self.assertEqual((points[1].standby_model_ua, points[1].awake_ua), (0.113, 0.179))
 
@@ -207,11 +209,19 @@ class Model(unittest.TestCase):
 
     def test_garbled_or_missing_figure_fails(self):
         for old, new in (("sleep_ratio = 0.631", "sleep_ratio = low"), ("awake_ua = 0.179\n", ""),
-                         ("break_even_us = 182.5", "break_even_us = nan"), ("sleep_ratio = 0.631", "sleep_ratio = -0.631")):
+                         ("break_even_us = 182.5", "break_even_us = nan"), ("break_even_us = 182.5", "break_even_us = -182.5"),
+                         ("break_even_us = 182.5\n", ""), ("sleep_ratio = 0.631", "sleep_ratio = -0.631")):
             with self.subTest(old=old), Copy() as folder:
                 replace(folder / "spec" / "model" / "tt_temp_100" / "command.log", old, new)
                 with self.assertRaises(plots.PlotError):
                     plots.model_points([folder], [27.0, 100.0])
+
+    def test_break_even_where_sleep_saves_nothing_fails(self):
+        with Copy() as folder:
+            path = folder / "spec" / "model" / "tt" / "command.log"
+            path.write_text(path.read_text() + "break_even_us = 90\n")
+            with self.assertRaises(plots.PlotError):
+                plots.model_points([folder], [27.0, 100.0])
 
     def test_figure_printed_twice_differently_fails(self):
         with Copy() as folder:

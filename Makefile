@@ -89,11 +89,13 @@ crossings: seq
 PLOT_PYTHON ?= /usr/bin/python3
 PLOT_RUNS ?= build/signoff/rsram
 PLOTS ?= rail,timing,drv,loop,trim,model
+PLOT_OUT ?= doc
+PLOT_OPTIONS ?=
 PLOT_LABEL ?=
 
 plots:
 	@test -n "$(PLOT_LABEL)" || { echo "make plots: set PLOT_LABEL to the run that made $(PLOT_RUNS), for example PLOT_LABEL='CI of 59b8e34'" >&2; exit 1; }
-	$(PLOT_PYTHON) scripts/datasheet_plots.py $(PLOT_RUNS) --label "$(PLOT_LABEL)" --only $(PLOTS) --out doc
+	$(PLOT_PYTHON) scripts/datasheet_plots.py $(PLOT_RUNS) --label "$(PLOT_LABEL)" --only $(PLOTS) --out $(PLOT_OUT) $(PLOT_OPTIONS)
 
 # LU.b and the wide-line metal spacing of the drawn array
 .PHONY: layout_rules

@@ -440,7 +440,7 @@ def caption(figure, text):
 
 
 def save(figure, path):
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
     import matplotlib.pyplot as pyplot
     pyplot.close(figure)
     return path
@@ -462,12 +462,11 @@ def describe(run):
 COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:purple", "fs": "tab:orange"}
 
 
-def draw_rail(runs, label, path):
+def draw_rail(traces, text, path):
     from matplotlib.ticker import FuncFormatter
     figure, (hold_axis, wake_axis) = new_figure(2, sharey=True, gridspec_kw={"width_ratios": [3, 2]})
     longest, lowest = 0.0, math.inf
-    for number, run in enumerate(runs):
-        found, hold, wake = rail_trace(run)
+    for number, (run, (found, hold, wake)) in enumerate(traces):
         longest = max(longest, hold[-1][0])
         colour = COLOURS[run.corner]
         hold_axis.plot(*zip(*hold), color=colour, lw=1.2, label=describe(run))
@@ -490,8 +489,7 @@ def draw_rail(runs, label, path):
     for axis in (hold_axis, wake_axis):
         axis.grid(True, which="major", lw=0.4, color="0.85")
     figure.suptitle("VCELL through sleep entry, hold and wake", fontsize=10)
-    bottom = caption(figure, f"wake bench at {' and '.join(describe(run) for run in runs)}, array {netlist_source(runs)}, "
-                             f"other blocks schematic, run {label}")
+    bottom = caption(figure, text)
     figure.tight_layout(rect=(0, bottom, 1, 1))
     return save(figure, path)
 
@@ -503,9 +501,8 @@ def seconds_label(value, _):
     return f"{value * 1e12:g} ps"
 
 
-def draw_timing(run, label, path):
+def draw_timing(run, found, traces, marks, text, path):
     figure, axes = new_figure(2, sharey=True)
-    found, traces, marks = timing(run)
     spacing = 1.25
     labels = [name for name, _ in TIMING_SIGNALS]
     for axis, part in zip(axes, ("entry", "wake")):
@@ -529,15 +526,12 @@ def draw_timing(run, label, path):
     axes[1].set_xlabel("time after SLEEP falls (ns)")
     axes[0].set_ylim(-0.2, top + 1.0)
     figure.suptitle(f"Sleep entry and wake at {describe(run)}", fontsize=10)
-    bottom = caption(figure, f"wake bench at {describe(run)}, array {netlist_source([run])}, other blocks schematic, run {label}. "
-                    f"Every trace spans 0 to {run.vdd:g} V.")
+    bottom = caption(figure, text)
     figure.tight_layout(rect=(0, bottom, 1, 1))
     return save(figure, path)
 
 
-def draw_drv(folders, wanted, label, path):
-    found = drv_samples(folders, wanted)
-    runs = [run for run in runs_of(folders, "drv") if run.sample is not None and (run.corner, run.temp) in found]
+def draw_drv(found, text, path):
     figure, axis = new_figure()
     names = []
     for index, ((corner, temp), samples) in enumerate(found.items()):
@@ -563,14 +557,13 @@ def draw_drv(folders, wanted, label, path):
     axis.legend(loc="lower center", bbox_to_anchor=(0.5, 1.0), ncol=3, frameon=False, columnspacing=1.0, handletextpad=0.3)
     count = len(next(iter(found.values())))
     figure.suptitle(f"Worst DRV and regulated level of each sample ({count} samples a condition)", fontsize=10)
-    bottom = caption(figure, f"drv bench: DRV of a 16-cell column (schematic), level with the array ({netlist_source(runs)}) on "
-                             f"the rail, run {label}. Guard: level less DRV at the tighter VDDR end, at least {GUARD_MV:g} mV.")
+    bottom = caption(figure, text)
     figure.tight_layout(rect=(0, bottom, 1, 1))
     return save(figure, path)
 
 
-def draw_loop(run, label, path):
-    frequency, magnitude, phase, figures = loop_gain(run)
+def draw_loop(run, response, text, path):
+    frequency, magnitude, phase, figures = response
     figure, (gain_axis, phase_axis) = new_figure(1, 2, sharex=True)
     gain_axis.semilogx(frequency, magnitude, color="tab:blue", lw=1.2)
     phase_axis.semilogx(frequency, phase, color="tab:red", lw=1.2)
@@ -590,8 +583,7 @@ def draw_loop(run, label, path):
     phase_axis.set_ylabel("phase (deg)")
     phase_axis.set_xlabel("frequency (Hz)")
     figure.suptitle(f"Retention regulator loop gain at {describe(run)}", fontsize=10)
-    bottom = caption(figure, f"stability bench at {describe(run)}, sleep load of the array ({netlist_source([run])}), "
-                             f"regulator and rail schematic, run {label}")
+    bottom = caption(figure, text)
     figure.tight_layout(rect=(0, bottom, 1, 1))
     return save(figure, path)
 
@@ -603,7 +595,7 @@ def engineering(value):
     return f"{value:.3g} "
 
 
-def draw_trim(levels, source, path):
+def draw_trim(levels, text, path):
     figure, axis = new_figure()
     markers = dict(zip(PROCESSES, "osD^v"))
     code_colours = ("tab:blue", "tab:green", "tab:orange", "tab:red")
@@ -626,31 +618,38 @@ def draw_trim(levels, source, path):
     top = max(max(row) for row in levels.values())
     axis.set_ylim(None, top + 0.012)
     figure.suptitle("Regulated level of each trim code (dashed: VREF + 25 mV x (code - 1.5))", fontsize=10)
-    bottom = caption(figure, source)
+    bottom = caption(figure, text)
     figure.tight_layout(rect=(0, bottom, 1, 1))
     return save(figure, path)
 
 
-def draw_model(points, label, path):
+def draw_model(points, text, path):
+    from matplotlib.ticker import FuncFormatter
     from matplotlib.transforms import blended_transform_factory
     figure, (ratio_axis, time_axis) = new_figure(2)
     temps = [point.temp for point in points]
-    ratio_axis.plot(temps, [point.sleep_ratio for point in points], marker="o", color="tab:blue", lw=1.0)
+
+    # Two or three temperatures are joined by a dotted line only, because leakage is far from linear between them.
+    ratios = [point.sleep_ratio for point in points]
+    ratio_axis.plot(temps, ratios, marker="o", color="tab:blue", ls=":", lw=1.0)
+    ratio_axis.set_yscale("log")
+    ratio_axis.set_ylim(min(ratios + [1]) / 3, max(ratios + [1]) * 3)
     ratio_axis.axhline(1, color="0.5", ls="--", lw=0.7)
-    ratio_axis.text(0.02, 0.97, "sleep saves current below this line", fontsize=7, va="top", color="0.3",
+    ratio_axis.text(0.02, 0.93, "sleep saves current below 1", fontsize=7, va="top", color="0.3",
                     transform=ratio_axis.get_yaxis_transform())
     for point in points:
-        ratio_axis.annotate(f"{point.sleep_ratio:.3g}", (point.temp, point.sleep_ratio), xytext=(5, 3),
-                            textcoords="offset points", fontsize=7)
+        above = point.sleep_ratio >= 1
+        ratio_axis.annotate(f"{point.sleep_ratio:.3g}\n{point.standby_model_ua:.3g} / {point.awake_ua:.3g} uA",
+                            (point.temp, point.sleep_ratio), xytext=(0, 6 if above else -6), textcoords="offset points",
+                            fontsize=7, ha="center", va="bottom" if above else "top")
     ratio_axis.set_ylabel("sleep current / awake current")
-    ratio_axis.set_ylim(0, max(1.2, max(point.sleep_ratio for point in points) * 1.2))
+
     paying = [point for point in points if point.pays]
-    if paying:
-        time_axis.plot([point.temp for point in paying], [point.break_even_us for point in paying], marker="o",
-                       color="tab:red", lw=1.0)
-        for point in paying:
-            time_axis.annotate(f"{point.break_even_us:.3g} us", (point.temp, point.break_even_us), xytext=(5, 3),
-                               textcoords="offset points", fontsize=7)
+    time_axis.plot([point.temp for point in paying], [point.break_even_us for point in paying], marker="o",
+                   color="tab:red", ls=":", lw=1.0)
+    for point in paying:
+        time_axis.annotate(f"{point.break_even_us:.3g} us", (point.temp, point.break_even_us), xytext=(0, 6),
+                           textcoords="offset points", fontsize=7, ha="center", va="bottom")
     time_axis.set_yscale("log")
     known = [point.break_even_us for point in paying] + [BREAK_EVEN_GOAL_US]
     time_axis.set_ylim(min(known) / 3, max(known) * 10)
@@ -664,12 +663,14 @@ def draw_model(points, label, path):
             time_axis.annotate("never: sleep costs more than awake", (point.temp, 0.95), xycoords=top, xytext=(7, 0),
                                textcoords="offset points", fontsize=7, color="tab:red", va="center")
     time_axis.set_ylabel("break-even sleep time (us)")
+
     for axis in (ratio_axis, time_axis):
         axis.set_xlabel("temperature (C)")
-        axis.set_xlim(min(temps) - 10, max(temps) + 15)
+        axis.set_xlim(min(temps) - 20, max(temps) + 20)
         axis.grid(True, which="both", lw=0.3, color="0.88")
-    figure.suptitle("Sleep current and break-even time at tt, 1.2 V", fontsize=10)
-    bottom = caption(figure, f"model bench at tt, {', '.join(f'{temp:g}' for temp in temps)} C, figures of the model, run {label}")
+        axis.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    figure.suptitle("Sleep current (asleep / awake) and break-even time at tt, 1.2 V", fontsize=10)
+    bottom = caption(figure, text)
     figure.tight_layout(rect=(0, bottom, 1, 1))
     return save(figure, path)
 
@@ -681,58 +682,80 @@ FILES = {"rail": "plot_sleep_rail.png", "timing": "plot_sleep_timing.png", "drv"
          "trim": "plot_trim_levels.png", "model": "plot_sleep_model.png"}
 
 
+def condition(word):
+    """ss:0 as ("ss", 0.0)."""
+    corner, _, temp = word.partition(":")
+    try:
+        if corner not in PROCESSES:
+            raise ValueError
+        return corner, float(temp)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{word!r} is not CORNER:TEMPERATURE") from None
+
+
 def conditions_list(text):
-    """ss:0,ff:100 as [("ss", 0.0), ("ff", 100.0)]."""
-    found = []
-    for word in text.split(","):
-        corner, _, temp = word.partition(":")
-        try:
-            if corner not in PROCESSES:
-                raise ValueError
-            found.append((corner, float(temp)))
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"{word!r} is not CORNER:TEMPERATURE") from None
-    return found
+    return [condition(word) for word in text.split(",")]
+
+
+def trim_source(path, label):
+    """Levels of the trim codes and the caption that says where they came from."""
+    path = Path(path)
+    if path.is_dir():
+        runs = [parse_run("stability", found.parent) for found in sorted(path.glob("spec/stability/*/stability.params"))]
+        levels = trim_table_runs(path)
+        return levels, f"make trim_levels, stability bench (array {netlist_source(runs)}, nominal sample), run {label}"
+    levels, made_by = trim_table_rst(path)
+    how, commit = re.search(r"\(([^)]*)\)", made_by), re.search(r"commit (\w+)", made_by)
+    if not how or not commit:
+        raise PlotError(f"{path}: the line that says how the levels were made names no netlist or commit")
+    shown = path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path
+    return levels, f"{shown}, make trim_levels on the tree of commit {commit[1]}, stability bench ({how[1]})"
+
+
+def read_all(arguments):
+    """Every plot's data and caption, read before anything is drawn so that a missing run leaves no plot half made."""
+    folders = [Path(folder) for folder in arguments.folders]
+    check_folders(folders)
+    label, work = arguments.label, []
+    for plot in arguments.only:
+        if plot == "rail":
+            runs = [one_run(folders, "wake", corner) for corner in arguments.rail_corners]
+            text = (f"wake bench at {' and '.join(describe(run) for run in runs)}, array {netlist_source(runs)}, "
+                    f"other blocks schematic, run {label}")
+            work.append((plot, draw_rail, [(run, rail_trace(run)) for run in runs], text))
+        elif plot == "timing":
+            run = one_run(folders, "wake", arguments.timing_corner)
+            text = (f"wake bench at {describe(run)}, array {netlist_source([run])}, other blocks schematic, run {label}. "
+                    f"Every trace spans 0 to {run.vdd:g} V.")
+            work.append((plot, draw_timing, run, *timing(run), text))
+        elif plot == "drv":
+            found = drv_samples(folders, arguments.drv_at)
+            runs = [run for run in runs_of(folders, "drv") if run.sample is not None and (run.corner, run.temp) in found]
+            text = (f"drv bench: DRV of a 16-cell column (schematic), level with the array ({netlist_source(runs)}) on "
+                    f"the rail, run {label}. Guard: level less DRV at the tighter VDDR end, at least {GUARD_MV:g} mV.")
+            work.append((plot, draw_drv, found, text))
+        elif plot == "loop":
+            run = one_run(folders, "stability", *arguments.loop_at)
+            text = (f"stability bench at {describe(run)}, sleep load of the array ({netlist_source([run])}), "
+                    f"regulator and rail schematic, run {label}")
+            work.append((plot, draw_loop, run, loop_gain(run), text))
+        elif plot == "trim":
+            work.append((plot, draw_trim, *trim_source(arguments.trim_levels, label)))
+        elif plot == "model":
+            points = model_points(folders, arguments.model_temps)
+            text = f"model bench at tt, {', '.join(f'{point.temp:g}' for point in points)} C, figures of the model, run {label}"
+            work.append((plot, draw_model, points, text))
+    return work
 
 
 def draw(arguments):
-    folders = [Path(folder) for folder in arguments.folders]
-    check_folders(folders)
+    work = read_all(arguments)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    made = []
-    for plot in arguments.only:
-        target = out / FILES[plot]
-        if plot == "rail":
-            made.append(draw_rail([one_run(folders, "wake", corner) for corner in arguments.rail_corners], arguments.label, target))
-        elif plot == "timing":
-            made.append(draw_timing(one_run(folders, "wake", arguments.timing_corner), arguments.label, target))
-        elif plot == "drv":
-            made.append(draw_drv(folders, arguments.drv_at, arguments.label, target))
-        elif plot == "loop":
-            corner, temp = arguments.loop_at[0]
-            made.append(draw_loop(one_run(folders, "stability", corner, temp), arguments.label, target))
-        elif plot == "trim":
-            source = Path(arguments.trim_levels)
-            if source.is_dir():
-                levels = trim_table_runs(source)
-                runs = [parse_run("stability", path.parent) for path in sorted(source.glob("spec/stability/*/stability.params"))]
-                text = f"make trim_levels, stability bench (array {netlist_source(runs)}, nominal sample), run {arguments.label}"
-            else:
-                levels, made_by = trim_table_rst(source)
-                how = re.search(r"\(([^)]*)\)", made_by)
-                commit = re.search(r"commit (\w+)", made_by)
-                if not how or not commit:
-                    raise PlotError(f"{source}: the line that says how the levels were made names no netlist or commit")
-                shown = source.resolve().relative_to(ROOT) if source.resolve().is_relative_to(ROOT) else source
-                text = f"{shown}, make trim_levels on the tree of commit {commit[1]}, stability bench ({how[1]})"
-            made.append(draw_trim(levels, text, target))
-        elif plot == "model":
-            made.append(draw_model(model_points(folders, arguments.model_temps), arguments.label, target))
-    return made
+    return [drawer(*data, out / FILES[plot]) for plot, drawer, *data in work]
 
 
-def main(argv=None):
+def command_line():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folders", nargs="+", help="output folders of signoff run or signoff sim, for example build/signoff/rsram")
     parser.add_argument("--label", required=True, help="the run that made the data, printed on every plot, for example 'CI of 59b8e34'")
@@ -742,9 +765,15 @@ def main(argv=None):
                         help="doc/trim_levels.rst, or the output folder of make trim_levels")
     parser.add_argument("--rail-corners", type=lambda text: text.split(","), default=["ss", "ff"])
     parser.add_argument("--timing-corner", default="tt")
-    parser.add_argument("--loop-at", type=conditions_list, default=[("ff", 100.0)])
-    parser.add_argument("--drv-at", type=conditions_list, default=[("ss", 0.0), ("ss", 100.0), ("ff", 0.0), ("ff", 100.0)])
+    parser.add_argument("--loop-at", type=condition, default=("ff", 100.0), help="CORNER:TEMPERATURE")
+    parser.add_argument("--drv-at", type=conditions_list, default=[("ss", 0.0), ("ss", 100.0), ("ff", 0.0), ("ff", 100.0)],
+                        help="CORNER:TEMPERATURE,...")
     parser.add_argument("--model-temps", type=lambda text: [float(word) for word in text.split(",")], default=[27.0, 100.0])
+    return parser
+
+
+def main(argv=None):
+    parser = command_line()
     arguments = parser.parse_args(argv)
     unknown = [plot for plot in arguments.only if plot not in PLOTS]
     if unknown:

@@ -277,6 +277,7 @@ class TrimLevels(unittest.TestCase):
 class CommandLine(unittest.TestCase):
     def test_conditions(self):
         self.assertEqual(plots.conditions_list("ss:0,ff:100"), [("ss", 0.0), ("ff", 100.0)])
+        self.assertEqual(plots.condition("ff:100"), ("ff", 100.0))
         for text in ("ss", "xx:0", "ss:cold"):
             with self.subTest(text=text), self.assertRaises(plots.argparse.ArgumentTypeError):
                 plots.conditions_list(text)
@@ -287,9 +288,19 @@ class CommandLine(unittest.TestCase):
             self.assertEqual(list(Path(out).iterdir()), [])
 
     def test_missing_run_fails_before_drawing(self):
-        with tempfile.TemporaryDirectory() as out:
-            self.assertEqual(plots.main([str(RUN), "--label", "test", "--out", out, "--only", "rail"]), 1)
-            self.assertEqual(list(Path(out).iterdir()), [])
+        for only in ("rail", "trim,model"):
+            with self.subTest(only=only), tempfile.TemporaryDirectory() as out:
+                self.assertEqual(plots.main([str(RUN), "--label", "test", "--out", out, "--only", only, "--model-temps", "0,100",
+                                             "--trim-levels", str(CASES / "trim_levels.rst")]), 1)
+                self.assertEqual(list(Path(out).iterdir()), [])
+
+    def test_every_plot_reads_the_case(self):
+        arguments = plots.command_line().parse_args([str(RUN), "--label", "CI of 0000000", "--rail-corners", "tt", "--drv-at", "ss:0,ff:100",
+                                                     "--trim-levels", str(CASES / "trim_levels.rst")])
+        work = plots.read_all(arguments)
+        self.assertEqual([plot for plot, *_ in work], list(plots.PLOTS))
+        for plot, drawer, *data in work:
+            self.assertIn("CI of 0000000" if plot != "trim" else "commit f4e4f24", data[-1])
 
 
 if __name__ == "__main__":

@@ -208,9 +208,11 @@ ff, the sleep and wake timing at tt, the worst DRV of every drv sample beside it
 regulator's loop gain at ff 100 C, the trim levels against temperature (from `doc/trim_levels.rst`)
 and the model's sleep ratio and break-even time. Every plot prints the label, so it must name the run
 that made the data, and says whether the data come from the schematic, the extracted array or the
-model. `scripts/datasheet_plots.py` stops with a message when a run that a plot needs is missing. It
-draws with Debian's matplotlib through `/usr/bin/python3` (`PLOT_PYTHON`). The tests of its readers
-run without matplotlib.
+model. `scripts/datasheet_plots.py` stops with a message when a run that a plot needs is missing, and
+then draws nothing. `PLOT_OPTIONS` passes it more options, for example `--drv-at ss:0` for drv runs at
+one corner and temperature (`python3 scripts/datasheet_plots.py --help` lists them). It draws with
+Debian's matplotlib through `/usr/bin/python3` (`PLOT_PYTHON`). The tests of its readers run without
+matplotlib.
 
 ## Benches
 

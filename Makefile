@@ -8,7 +8,7 @@ TRIM_SAMPLES ?= 32
 TRIM_SPICE ?= design/trim.spice
 TRIM_RECORD ?= doc/trim.rst
 
-.PHONY: all seq array layout extracted layout_png stimuli test signoff sleep_typical trim_levels trim crossings plots pending clean \
+.PHONY: all seq array layout extracted layout_png stimuli test signoff sleep_typical trim_levels trim crossings plots electrical pending clean \
 	sequencer sequencer_flow
 
 all: seq array stimuli layout extracted
@@ -105,6 +105,25 @@ PLOT_LABEL ?=
 plots:
 	@test -n "$(PLOT_LABEL)" || { echo "make plots: set PLOT_LABEL to the run that made $(PLOT_RUNS), for example PLOT_LABEL='CI of 59b8e34'" >&2; exit 1; }
 	$(PLOT_PYTHON) scripts/datasheet_plots.py $(PLOT_RUNS) --label "$(PLOT_LABEL)" --only $(PLOTS) --out $(PLOT_OUT) $(PLOT_OPTIONS)
+
+# Electrical tables of the datasheet, doc/electrical.rst, from the spec folders of the same run.
+# Each bench names what its figures come from, because signoff's netlist column says "schematic"
+# for a macro deck that holds the extracted array.
+SIGNOFF_OUT ?= build/signoff
+MACRO_SOURCE = extracted array, other blocks schematic
+TABLE_SOURCES = $(foreach bench,function retention retention_low wake read_access sleep_current active_power,--source "$(bench)=$(MACRO_SOURCE)") \
+	--source "drv=schematic 16-cell column, extracted array on the rail" \
+	--source "stability=extracted array, rail and regulator schematic" \
+	--source "discharge=extracted array, rail and regulator schematic" \
+	--source "model=model, parameters from block runs" \
+	--source "sequencer=RTL and synthesised netlist in Icarus" \
+	--source "sequencer_flow=routed sequencer in OpenROAD" \
+	--source "layout_rules=drawn layout"
+
+electrical:
+	@test -n "$(PLOT_LABEL)" || { echo "make electrical: set PLOT_LABEL to the run that made $(SIGNOFF_OUT)" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py --run "signoff run in the $(PLOT_LABEL)" $(TABLE_SOURCES) \
+	  signoff/rsram.toml=$(SIGNOFF_OUT)/rsram/spec signoff/rs_array.toml=$(SIGNOFF_OUT)/rs_array/spec -o doc/electrical.rst
 
 # LU.b and the wide-line metal spacing of the drawn array
 .PHONY: layout_rules

@@ -13,3 +13,10 @@ max = 100
 unit = "us"
 about = "sleep time at which the wake energy is repaid, from the model"
 stretch = true
+
+[[spec]]
+name = "drv_guard"
+figure = "drv.guard_mv"
+min = 100
+unit = "mV"
+about = "regulated rail less the worst DRV"

@@ -577,3 +577,31 @@ Wide-line spacing missed between two wide lines
    a 0.4 um line beside a 0.2 um line gave one. ``scripts/layout_rules.py`` runs a space check of the
    whole layer instead and keeps each pair whose wide part faces the other edge over more than the
    rule's run, and its test of two wide lines expects one place.
+
+Model and sleep economics
+-------------------------
+
+Break-even far beyond its goal at tt 100 C
+   The model bench at tt 100 C (``signoff sim signoff/rsram.toml model --corner tt --at temp=100``
+   on the tree of commit 7fd3f9f) gave a break-even sleep time of 691 us against the stretch goal
+   of 100 us, and 150 to 230 us had been expected. The array draws 168 nA awake there, and asleep
+   the array still draws 38 nA at the level while the regulator and rail draw 106 nA and IBIAS
+   11 nA, so sleep saves only 12 nA against about 9 pJ for one sleep and wake. The regulator's
+   share is set by the 6 x IBIAS tail, which keeps the pass gate's pole above the loop crossover at
+   ff 100 C, and by the 2 x IBIAS rail sink, which keeps the pass device conducting where the
+   header leaks more than the array. No fix is made. A bias that tracks the array's leakage would
+   cut the regulator's current at tt, and would need its own review of the phase margin at ff 100 C.
+   The stretch row stays printed with its figure.
+
+Planted faults
+--------------
+
+A regulator slip that lowered the sleep current
+   The first candidate for the planted fault at sleep_ratio typed the six mirror units of the
+   regulator's tail at L = 0.2 um instead of 2 um, expecting about ten times the tail current. In
+   a run of the sleep bench at ff 1.32 V 100 C the sleep current fell instead, from 0.42 uA to
+   0.37 uA, a ratio of 0.30 that still meets the row. So the short units carry less than the 2 um
+   reference at the same gate voltage, which points to a higher threshold at short channel length
+   (not looked into further). The planted fault types the
+   bias diode itself at 20 um, which raises every mirror's current, and the same run read a ratio
+   of 0.56.

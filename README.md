@@ -3,9 +3,10 @@
 rsram is a 16-word by 16-bit 8T SRAM scratchpad macro on IHP SG13G2 (sg13_lv devices) for the
 sleeping tiles of an inference accelerator. In sleep its cell rail VCELL leaves the supply and is
 held by an on-macro regulator just above the cells' data retention voltage (DRV), so a tile keeps
-its data at a fraction of the array's leakage and wakes within a few clock cycles. The 8T cell's
-decoupled read port lets the storage pair be sized for hold and write rather than read stability,
-which is what lets the rail go this low.
+its data at a fraction of the array's leakage and wakes within a few clock cycles. At the chosen
+trim code the rail sits near 0.44 V, and the drv bench's worst cell DRV over 32 mismatch samples
+at ss and ff, 0 and 100 C, leaves at least 200 mV of guard below it (Results). The datasheet is
+`doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -35,6 +36,7 @@ which is what lets the rail go this low.
 | rs_reg | `design/rs_reg.spice` | five-transistor OTA with a 1.2/0.13 um mirror and a 6 x IBIAS tail, 4.8 um PMOS pass device, 2 x IBIAS rail sink, 2-bit trim |
 | rsram_seq | `rtl/rsram_seq.sv`, synthesised by `make` to `build/rsram_seq.spice` | sleep and wake sequencer on sg13g2_stdcell |
 | rsram | `design/rsram.spice` | the macro, with the wire loads between blocks |
+| rsram (model) | `model/rsram.sv` | real-number SystemVerilog model of the macro around the sequencer's RTL, for chip simulation |
 
 The trim code for each process corner is in `design/trim.spice`, which `make trim` writes (its
 record is `doc/trim.rst`), and the measured level of every code is in `doc/trim_levels.rst`. The
@@ -60,15 +62,17 @@ coverage are in `doc/design_review.rst`, and the failures met while designing in
 
 ## Results
 
-Every figure below was printed by `signoff run` in the whole `.ci/run` of commit e65b6ee on a clean
-clone, 2026-12-25, from ngspice on the kit's models, and again, unchanged, in that of commit 59b8e34. The bitcell array in every bench that holds it
-(all the macro benches, drv, stability and discharge) is the extracted layout, with each coupling
-capacitor taken to VSS at both ends (see Layout below). The other blocks, and the 16-cell column of
-the drv bench, are schematics with junction areas and estimated wire loads. The array's own row
-`array_read_bitline` runs on Magic's extraction with its coupling capacitors, and the two layout rules
-are measured on the drawn GDS. No figure comes from the model yet. "Worst" is the worst value over
-the row's corners and conditions. The function and retention rows run the checkerboard (pattern 0)
-and its inverse (pattern 1) as separate runs.
+Every figure below was printed by `signoff run` in the whole `.ci/run` of commit d57a33d on a clean
+clone, 2026-12-25, from ngspice on the kit's models, Icarus and OpenROAD. The bitcell array in every
+bench that holds it (all the macro benches, drv, stability, discharge and model) is the extracted
+layout, with each coupling capacitor taken to VSS at both ends (see Layout below). The other blocks,
+and the 16-cell column of the drv bench, are schematics with junction areas and estimated wire
+loads. The array's own row `array_read_bitline` runs on Magic's extraction with its coupling
+capacitors, and the two layout rules are measured on the drawn GDS. `model_standby` and
+`break_even` come from the model (Model below), and the sequencer rows from Icarus and OpenROAD.
+"Worst" is the worst value over the row's corners and conditions. The function and retention rows
+run the checkerboard (pattern 0) and its inverse (pattern 1) as separate runs. The datasheet,
+`doc/datasheet.rst`, lists every row at every corner from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -84,14 +88,28 @@ and its inverse (pattern 1) as separate runs.
 | sleep_ratio: sleep current over the array's leakage at 1.2 V | at most 0.5 | 0.344 | ff 1.32 V 100 C | met |
 | active_power: alternating reads and writes at 100 MHz | at most 500 uW | 246.9 uW | tt | met |
 | regulator_phase_margin | at least 45 deg | 71.5 deg | ff 100 C | met |
+| model_standby: the model's standby current against a transistor run of the same sleep | at most 15% | 0.12% | tt | met |
+| sequencer_bench: failures of the sequencer's testbench, RTL and synthesised netlist | 0 | 0 | Icarus | met |
+| sequencer_reset: unknown outputs after reset, RTL and synthesised netlist | 0 | 0 | Icarus | met |
+| sequencer_routing: detailed-route violations | 0 | 0 | OpenROAD | met |
+| sequencer_setup: worst setup slack at slow and fast, 5% derate | at least 0 ns | 0.185 ns | slow | met |
+| sequencer_hold: worst hold slack at slow and fast, 5% derate | at least 0 ns | 0.109 ns | fast | met |
+| latchup_tie_distance (LU.b): farthest N+ active outside a well from a substrate tie | at most 20 um | 0.63 um | drawn array | met |
+| wide_metal_spacing: places closer than the wide-line rules | 0 | 0 | drawn array | met |
 | retention_trim_lower (stretch): retention one trim step below the chosen code | 0 bits | 0 bits | all corners, 1.08 and 1.32 V | met (stretch) |
+| break_even (stretch): sleep time that repays one sleep and wake, from the model | at most 100 us | 691 us | tt 100 C | missed (stretch) |
 | regulator_pass_current (own row): pass current at the stability operating point | 10 to 400 nA | 19.5 to 246.4 nA | ss 100 C, ff 100 C | met |
 | wake_restore_margin (own row): VCELL within 30 mV of VDDR before the edge that raises READY | at least 2 ns | 2.82 ns | ss | met |
 | discharge_floor (own row): lowest rail below the level with DIS held high 20 us on a stopped clock | at most 15 mV | 3.3 mV | ff 1.08 V | met |
 | discharge_stuck_current (own row): VDDR current with DIS held high, over the settled retention current | at most 20 nA | 0.66 nA | ss 1.08 V | met |
-| model_standby, break_even (stretch), sequencer_bench, sequencer_reset, sequencer_routing, sequencer_setup, sequencer_hold | | not measured | | pending: their benches are not built yet |
-| latchup_tie_distance (LU.b): farthest N+ active outside a well from a substrate tie | at most 20 um | 0.63 um | drawn array | met |
-| wide_metal_spacing: places closer than the wide-line rules | 0 | 0 | drawn array | met |
+
+Both configurations ended with SIGNOFF PASS. The four planted faults were each caught in the same
+run: the decap typed a tenth of its size (`tests/faults/decap_length.patch`) failed
+regulator_phase_margin (36.5 deg at ff 100 C), the regulator's bias diode typed 20 um long
+(`bias_diode_length.patch`) failed sleep_ratio (0.560), DIS registered from the present state
+(`dis_present_state.patch`) failed sequencer_bench (58 failures), and AC1's via to WWL drawn on
+AC0's pad (`wwl_via_dropped.patch`) failed the array's LVS. Under the bias diode fault the model bench's standby current at tt 27 C rose from
+0.100 uA to 0.251 uA (`signoff sim` on a patched copy of commit 7fd3f9f).
 
 With code 1 at every corner (`make trim`), the stretch row runs code 0 everywhere and holds every
 cell. The low-trim stretch row counts the cells that have lost their state at the cell nodes after
@@ -115,18 +133,23 @@ grid of all 256 cells), 435.4 mV in wake and 434.8 mV in sleep_current (both ff)
 ### Where sleep pays
 
 The sleep row is specified at ff 100 C, where the array leaks most. At the typical corner the
-regulator's own current (about 11 nA of bias plus the 60 nA tail and the 20 nA rail sink) weighs far more
-against a small array leakage, so at room temperature sleep costs more than staying awake:
+regulator's own current (IBIAS, the 6 x IBIAS tail and the 2 x IBIAS rail sink, about 0.1 uA in
+all) weighs far more against a small array leakage, so at 27 C sleep costs more than staying awake
+and at 100 C it saves little. The typical figures come from the model bench, whose transistor
+reference is settled (the rail moved less than 0.001 mV over the last 10 us).
 
 | Corner | Array awake at 1.2 V | Array and regulator asleep | Sleep ratio | Source |
 |---|---|---|---|---|
-| tt 27 C | 0.0110 uA | 0.0438 uA | 3.97 | `signoff sim` at tt, 27 and 100 C, tree of commit cb2e75c, schematic |
-| tt 100 C | 0.179 uA | 0.113 uA | 0.63 | `signoff sim` at tt, 27 and 100 C, tree of commit cb2e75c, schematic |
-| ff 100 C, 1.32 V | 1.23 uA | 0.422 uA | 0.344 | `.ci/run` of commit e65b6ee, extracted array |
+| tt 27 C | 0.0095 uA | 0.0998 uA (transistors 0.0997 uA) | 10.5 | model bench, `.ci/run` of commit d57a33d |
+| tt 100 C | 0.168 uA | 0.156 uA (transistors 0.155 uA) | 0.93 | model bench, `.ci/run` of commit d57a33d |
+| ff 100 C, 1.32 V | 1.23 uA | 0.422 uA | 0.344 | sleep_current, `.ci/run` of commit d57a33d |
 
-At tt 27 C the rail is still falling through the 40 us settle window of the bench (0.492 V, 21 mV
-over the last 10 us), so the asleep figure there is a little high. A bias that tracks the array's
-leakage would move the break-even point, and would need its own review.
+The model bench takes the awake current from the extracted array alone, and the sleep bench from
+the macro's whole VDDR current awake. At tt 100 C one sleep and wake costs 9.5 pJ and sleep saves
+12 nA, so sleep pays only after 691 us (stretch row break_even, 100 us). A bias that tracks the
+array's leakage would move the break-even point, and would need its own review. The sleep bench
+itself (`make sleep_typical`) still settles for only 40 us, which is not enough at tt 27 C, so its
+typical figures are not quoted here.
 
 ### Trim levels
 
@@ -154,10 +177,65 @@ f4e4f24). The pending list keeps the deviation.
 | fs | 27 C | 0.4199 | 0.4420 | 0.4641 | 0.4862 | 22.1 | 22.1 |
 | fs | 100 C | 0.4096 | 0.4367 | 0.4637 | 0.4907 | 27.0 | 27.1 |
 
+## Model
+
+`model/rsram.sv` is a real-number SystemVerilog model of the macro for chip simulation. It
+instantiates `rtl/rsram_seq.sv` and models the memory, DOUT with its access delay, VCELL through
+discharge, settling, hold and restore, READY, and the supply currents `I_VDD` and `I_VDDR`. Each
+rail phase is a closed form from the value and time at which the phase began, for example the
+restore VCELL = VDDR - (VDDR - V0) exp(-t / tau). Every parameter is a real with its typical
+(tt 1.2 V 27 C) value, and any of them can be set at run time as `+name=value`. When VCELL falls
+below `v_drv_v`, the memory reads unknown.
+
+The model bench (`benches/model.py`, bench `model`) runs two short ngspice decks at its corner and
+writes the parameters as `model.params` in its run folder. `benches/model_blocks.sp` puts the
+extracted array and `rs_rail` each on a forced VCELL (1.2 V, then the level) for the array and
+header leakage, and runs two copies of `rs_reg` with `rs_rail` at the corner's code and the next
+one for the regulator and bias current, the level offset and the trim step. `benches/model_sleep.sp`
+is the transistor reference: the extracted array, `rs_rail` and `rs_reg` through the sequencer's
+sleep timing (BLOCK, OPEN, four DISCHARGE cycles at 100 MHz, then RETAIN), settled for 100 us and
+averaged over its last 10 us, and then woken. The bench fails if the rail still moves by more than
+1 mV over that window. The discharge landing and settling slope, the restore time constant and the
+energy of one sleep and wake come from that run, and none of them enters the standby figure. The
+bench then runs the model in Icarus (`benches/model_tb.sv`) through one sleep and wake, and prints
+the model's standby current (array and regulator, bias included, in RETAIN) against the reference,
+and the break-even sleep time from the model's energy and currents. The access time, the energy of
+an access, the periphery leakage and the DRV bound are typical values from the macro benches, named
+in the model's comments, and the model bench does not rerun them.
+
+## Sequencer bench and flow
+
+The sequencer has its own testbench, `benches/sequencer_tb.sv`, which runs in Icarus inside the
+real-number model. `benches/sequencer.py` (bench `sequencer`) runs it once on `rtl/rsram_seq.sv`
+and once on the netlist from `make seq`, with the kit's cell models copied into the run folder
+without their timing blocks, which Icarus 13 cannot read. The testbench checks that:
+
+- every sleep entry goes WAKE, ACTIVE, BLOCK, OPEN, exactly four DISCHARGE cycles, then RETAIN,
+  with each state's outputs;
+- DIS is never high while HDR_OFF is low, and READY never rises before VCELL is within 30 mV of VDDR;
+- accesses while READY is low are dropped, and the access at the SLEEP edge completes;
+- releasing SLEEP in BLOCK, OPEN, every DISCHARGE cycle or RETAIN goes straight to WAKE;
+- RSTN works in every state, and the clock can stop and restart in every state of the entry;
+- all 16 words read back after each wake.
+
+The reset test starts with every input unknown or toggling and counts the sequencer's outputs,
+READY and DOUT that are unknown during reset and after its release. The gate-level run uses
+zero-delay cells, so it checks the netlist's function and not its timing.
+
+`flow/run_flow.py` (bench `sequencer_flow`) takes the RTL through the kit's stock OpenROAD flow on
+sg13g2_stdcell at a 10 ns clock, in the run folder, with `CORNERS = slow fast`. It then reads the
+final database and its SPEF in one OpenROAD session per corner, with a derate of 0.95 early and
+1.05 late, and prints the detailed-route violations and the worst setup and hold slack. SLEEP and
+RSTN keep the macro's 1.0 ns setup and 0.3 ns hold, and the outputs get the same budget at the
+row decoder's latches (`flow/constraint.sdc`). The extraction uses the flow's nominal rules, so the
+derate is the only margin on the wires.
+
 ## Layout
 
-The bitcell array is drawn by `layout/rs_array.py` (`make layout`) in plain shapes on the kit's
-layers and written to `build/gds/`, which is not committed. The cell is 3.885 um by 2.57 um
+The bitcell array is drawn by `layout/rs_array.py` (`make layout`) as the kit's sg13_lv devices in
+plain shapes on the kit's layers, rather than from its device PCells, because separate PCells
+cannot share diffusion and contacts between devices as a dense cell must. The script writes
+`build/gds/`, which is not committed. The cell is 3.885 um by 2.57 um
 (9.98 um2), with the storage pair drawn as mirror images about the cell's middle. Rows are
 mirrored, so each pair of rows shares its VSS rail and substrate tie, or its VDDR rail, n-well tie
 and n-well. Every cell holds a substrate tie and an n-well tie on VDDR, and neighbouring columns
@@ -166,7 +244,7 @@ Metal3 straps on the right join the rows' VSS, VDDR and VCELL lines. The 16 x 16
 2692.6 um2 (64.54 um by 41.72 um, wells included). `doc/rs_bitcell.png` and `doc/rs_array.png` picture it
 (`make layout_png`).
 
-In the `.ci/run` of commit e65b6ee, `signoff run signoff/rs_array.toml` found no DRC error in
+In the `.ci/run` of commit d57a33d, `signoff run signoff/rs_array.toml` found no DRC error in
 either cell, and LVS matched the cell (8 devices) and the array (2048 devices, 83 ports). The
 planted layout fault (`tests/faults/wwl_via_dropped.patch`, AC1's via to WWL drawn on AC0's pad)
 failed LVS, as it should. The project's own script, `scripts/layout_rules.py`, found every N+ area
@@ -180,7 +258,8 @@ at ss 1.08 V 0 C was 2.49 ns, and on the decoupled one 2.53 ns (`signoff sim`, d
 
 ## Setting up and testing
 
-The project needs the `signoff` command, ngspice, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the `signoff` command, ngspice, Yosys, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, `signoff/pending`.
 
@@ -201,7 +280,7 @@ at 0 and 100 C and writes `design/trim.spice` and `doc/trim.rst`, `make trim_lev
 level table above, and `make crossings` runs the block benches at the crossings of the corners into
 `doc/corners.rst`. `JOBS=N` sets how many simulations run at once.
 
-`make plots PLOT_LABEL='CI of 59b8e34'` draws the datasheet's plots into `doc/` from
+`make plots PLOT_LABEL='CI of d57a33d'` draws the datasheet's plots into `doc/` from
 `build/signoff/rsram/`, the folder that a whole sign-off run leaves (`PLOT_RUNS` names other folders,
 for example those of `signoff sim --out`). They show VCELL through sleep entry, hold and wake at ss and
 ff, the sleep and wake timing at tt, the worst DRV of every drv sample beside its regulated level, the
@@ -212,7 +291,9 @@ model. `scripts/datasheet_plots.py` stops with a message when a run that a plot 
 then draws nothing. `PLOT_OPTIONS` passes it more options, for example `--drv-at ss:0` for drv runs at
 one corner and temperature (`python3 scripts/datasheet_plots.py --help` lists them). It draws with
 Debian's matplotlib through `/usr/bin/python3` (`PLOT_PYTHON`). The tests of its readers run without
-matplotlib.
+matplotlib. `make electrical PLOT_LABEL='whole .ci/run of commit d57a33d'` writes the datasheet's
+electrical tables, `doc/electrical.rst`, from the same folders (`scripts/datasheet_table.py`).
+`make sequencer` and `make sequencer_flow` run the sequencer's bench and flow alone.
 
 ## Benches
 
@@ -233,29 +314,38 @@ once let every stored 1 turn over unseen (design notes).
 A clock cycle of the whole macro costs about as much CPU with or without an access, so the budget is
 counted in cycles. Each bench prints `cpu_s`, the CPU time of its analyses on one thread (netlist
 parsing, about 6 s, is left out), and `.ci/run` lists it for every run. The figures below come from
-the `.ci/run` of commit 59b8e34, with eight runs side by side on eight cores, on the extracted array.
+the `.ci/run` of commit d57a33d, with eight runs side by side on eight cores, on the extracted array.
+That run's host was slower than the one of commit 59b8e34: the same decks took 1.25 to 1.7 times
+their CPU time there (300 CPU minutes in all then, 409 now).
 
 | Bench | Rows | Edges a run | Runs in CI | CPU time of one run |
 |---|---|---|---|---|
-| `function` | function_typical, function_corners | 34 | 10 | 6.3 to 8.0 min, 8.0 min at worst (ss) |
-| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 5.3 to 6.5 min, 11.0 to 12.4 min at ss and sf 1.32 V |
-| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.1 to 3.7 min, 6.7 to 6.8 min at ss and sf 1.32 V |
-| `wake` | wake_time, wake_first_read, wake_restore_margin | 32 and a 150 us hold | 5 | 6.0 to 7.2 min |
-| `read_access` | read_access | 6 | 2 | 1.9 min (ss 0 C), 1.6 min (ss 100 C) |
-| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 3.4 min (ff) |
-| `active_power` | active_power | 21 | 1 | 4.4 min at tt |
-| `stability` | regulator_phase_margin, regulator_pass_current | operating point and .ac | 10 | 5 to 11 s of wall time |
-| `drv` (16-cell column, regulator, rail and array, one mismatch sample) | drv_guard | level passes and a slow rail ramp | 128 | 12 to 83 CPU-s of analysis, mean 25 s, and about 16 s more of loading for its eight passes |
-| `discharge` (rail, regulator and array) | discharge_floor, discharge_stuck_current | 20 us with DIS held high, 10 us after | 10 | 24 to 40 CPU-s |
-| `array_read` (array and 16 columns, `signoff/rs_array.toml`) | array_read_bitline | two reads | 6 | 32 to 39 CPU-s |
+| `function` | function_typical, function_corners | 34 | 10 | 7.9 to 10.1 min, 10.1 min at worst (ss) |
+| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 7.9 to 9.8 min, 16.4 to 18.8 min at ss and sf 1.32 V |
+| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.8 to 4.5 min, 7.7 min at ss and sf 1.32 V |
+| `wake` | wake_time, wake_first_read, wake_restore_margin | 32 and a 150 us hold | 5 | 8.1 to 9.5 min |
+| `read_access` | read_access | 6 | 2 | 2.4 min (ss 0 C), 2.1 min (ss 100 C) |
+| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 4.5 min (ff) |
+| `active_power` | active_power | 21 | 1 | 6.0 min at tt |
+| `stability` | regulator_phase_margin, regulator_pass_current | operating point and .ac | 10 | a few seconds |
+| `drv` (16-cell column, regulator, rail and array, one mismatch sample) | drv_guard | level passes and a slow rail ramp | 128 | not printed by the bench; 12 to 83 CPU-s of analysis, mean 25 s, in the run of 59b8e34 |
+| `discharge` (rail, regulator and array) | discharge_floor, discharge_stuck_current | 20 us with DIS held high, 10 us after | 10 | 28 to 41 CPU-s |
+| `model` (array, rail and regulator; model in Icarus) | model_standby, break_even (stretch) | block runs and a 100 us settled sleep | 2 | 76 CPU-s (27 C), 64 CPU-s (100 C) |
+| `sequencer` (Icarus) | sequencer_bench, sequencer_reset | RTL and netlist | 1 | 0.2 CPU-s |
+| `sequencer_flow` (OpenROAD) | sequencer_routing, sequencer_setup, sequencer_hold | synthesis to detailed route, two timing corners | 1 | 47 CPU-s, 45 s of wall time |
+| `array_read` (array and 16 columns, `signoff/rs_array.toml`) | array_read_bitline | two reads | 6 | 44 to 48 CPU-s |
 
-The macro runs took 300 CPU minutes in all, and the whole `.ci/run` took 51.8 minutes (3105 s) on
-eight cores: 3038 s for `signoff/rsram.toml` and 48 s for `signoff/rs_array.toml`. The same code one
-commit earlier (e65b6ee, whose figures are the same) took 354 CPU minutes and 61.6 minutes, so the
-CPU time of one run varies by about 15% from one whole run to the next on this machine. The runs at
-0 C and 1.32 V (ss and sf) take about twice the CPU of the other corners, because Newton needs
-thousands of iterations in the first microsecond of the hold, while the regulator's output climbs
-to VDDR (design notes). The planted faults took 16 s and 2 s.
+The macro runs took 409 CPU minutes in all, and the whole `.ci/run` took 72.9 minutes (4372 s) on
+eight cores: 4282 s for `signoff/rsram.toml`, 59 s for `signoff/rs_array.toml` and 26 s for the
+tests. That is over the hour, on a host that ran the same macro runs 1.36 times slower than the
+host of 59b8e34, where the whole run took 51.8 minutes. The model, the sequencer and its flow add
+about 3 CPU minutes, and the new planted faults one sleep run at ff (4.5 CPU minutes, on two cores
+at the end), so the same run would take about 54 minutes on the faster host. The CPU time of one
+run also varies by about 15% from one whole run to the next on one machine. The runs at 0 C and
+1.32 V (ss and sf) take about twice the CPU of the other corners, because Newton needs thousands of
+iterations in the first microsecond of the hold, while the regulator's output climbs to VDDR
+(design notes). The planted faults took 245 s in all in `signoff/rsram.toml` and 2 s in the
+array's configuration.
 
 The block benches in `benches/blocks/` (column, rowdec, seq, rail) were used to design each block
 and are registered in the configuration without rows, so CI does not run them. Their measures are

@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from ngspice_run import FIGURE, NgspiceError, run_batch  # noqa: E402
 import pattern  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -27,13 +28,7 @@ BLOCK_WINDOW = 2e-6
 AWAKE_WINDOW = 1e-6
 SLEEP_S = 200e-6
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*")
 ASSIGNMENT = re.compile(r"\s*[A-Za-z_]\w*\s*=")
-NGSPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such (command|vector)|"
-    r"is not a valid .* line|undefined parameter|unable to open|ic on non-existent node|"
-    r"too (few|many) parameters for subcircuit", re.I | re.M)
 
 MODEL_FIGURES = ("awake_a", "standby_a", "vcell_v", "drift_v", "energy_j", "read_errors")
 
@@ -259,15 +254,10 @@ def corner_deck(deck, header, netlist):
 def run_ngspice(folder, deck, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck.name).write_text(corner_deck(deck, header, netlist))
-    log = folder / "run.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    error = NGSPICE_ERROR.search(text)
-    if done.returncode != 0 or error:
-        line = text[error.start():].split("\n")[0].strip() if error else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {folder}: {line}")
+    try:
+        run_batch(folder, deck.name, "run.log")
+    except NgspiceError as error:
+        raise BenchError(str(error)) from None
     return measure.cpu_seconds(folder)
 
 

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ngspice_run import FIGURE, NUMBER, NgspiceError, run_batch
+
 ROOT = Path(__file__).resolve().parent.parent
 DRV_DECK = ROOT / "benches" / "drv.sp"
 DRV_SCRIPT = ROOT / "benches" / "drv.py"
@@ -19,14 +21,8 @@ GUARD_MIN_MV = 100.0
 CORNERS = {0: "tt", 1: "ss", 2: "ff", 3: "sf", 4: "fs"}
 TEMPERATURES = (0.0, 100.0)
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*")
 SMALLEST_GUARD = re.compile(rf"\*\s*smallest guard at ({NUMBER}) V\b.*")
 SEARCH_FIGURE = re.compile(r"code(\d+)_(\w+)")
-NGSPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such (command|vector)|"
-    r"is not a valid .* line|undefined parameter|unable to open|ic on non-existent node|"
-    r"too (few|many) parameters for subcircuit", re.I | re.M)
 
 
 class TrimError(Exception):
@@ -108,15 +104,10 @@ def run_drv(folder, deck_text):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "drv_trim.sp"
     deck.write_text(deck_text)
-    log = folder / "ngspice.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    error = NGSPICE_ERROR.search(text)
-    if done.returncode != 0 or error:
-        line = text[error.start():].split("\n")[0].strip() if error else f"exit code {done.returncode}"
-        raise TrimError(f"ngspice failed in {folder}: {line}")
+    try:
+        run_batch(folder, deck.name, "ngspice.log")
+    except NgspiceError as error:
+        raise TrimError(str(error)) from None
     return measure_drv(folder)
 
 

@@ -133,6 +133,12 @@ def cycle_energy(waves, vdd, block, wake, end, standby, awake):
     return drawn - vdd * standby * (wake - block) - vdd * awake * (end - wake)
 
 
+def held_margin_mv(waves):
+    """Smallest signed margin of the probed cells of the checkerboard over the whole run."""
+    schedule = pattern.Schedule("model", preload={row: pattern.checkerboard(row) for row in range(pattern.ROWS)})
+    return measure.cell_margin(waves, schedule, 0, pattern.PROBES, waves.time[0], waves.time[-1], pattern.array_node) * 1e3
+
+
 def sleep_figures(waves, params, vdd):
     """Figures of the reference run of benches/model_sleep.sp."""
     block, retain, wake, end = params["t_block"], params["t_retain"], params["t_wake"], params["t_stop"]
@@ -144,7 +150,6 @@ def sleep_figures(waves, params, vdd):
     standby = supply_current(waves, *averaged)
     awake = supply_current(waves, block - AWAKE_WINDOW, block)
     tau_restore, turned_on = restore_time_constant(waves, vdd, wake, end)
-    schedule = pattern.Schedule("model", preload={row: pattern.checkerboard(row) for row in range(pattern.ROWS)})
     return {
         "standby_a": standby,
         "awake_a": awake,
@@ -155,7 +160,7 @@ def sleep_figures(waves, params, vdd):
         "settle_slope_v_per_s": settle_slope(waves, landed, wake),
         "tau_restore_s": tau_restore,
         "e_sleep_wake_j": cycle_energy(waves, vdd, block, turned_on, end, standby, awake),
-        "margin_mv": measure.cell_margin(waves, schedule, 0, pattern.PROBES, waves.time[0], end, pattern.array_node) * 1e3,
+        "margin_mv": held_margin_mv(waves),
     }
 
 
@@ -293,7 +298,8 @@ def bench():
 
     cpu = run_ngspice(folder / "blocks", BENCHES / "model_blocks.sp", header, netlist)
     blocks = measure.read_params(folder / "blocks", "model_blocks", ("level_v", "trim_code", "trim_next", "t_ramp"))
-    parameters = block_parameters(measure.load(folder / "blocks" / "model_blocks.dat"), blocks)
+    block_waves = measure.load(folder / "blocks" / "model_blocks.dat")
+    parameters = block_parameters(block_waves, blocks)
 
     cpu += run_ngspice(folder / "sleep", BENCHES / "model_sleep.sp", header, netlist)
     timing = measure.read_params(folder / "sleep", "model_sleep", ("t_block", "t_discharge", "t_retain", "t_wake", "t_stop", "window"))
@@ -312,7 +318,7 @@ def bench():
         "awake_ua": model["awake_a"] * 1e6,
         "sleep_ratio": model["standby_a"] / model["awake_a"],
         "rail_drift_mv": reference["rail_drift_mv"],
-        "margin_mv": reference["margin_mv"],
+        "margin_mv": min(reference["margin_mv"], held_margin_mv(block_waves)),
         "model_rail_v": model["vcell_v"],
         "transistor_rail_v": reference["v_settled_v"],
         "model_read_errors": model["read_errors"],

@@ -151,27 +151,26 @@ def readback(schedule, waves, vdd, held=0):
     return errors, sum(read for _, _, read in samples)
 
 
-def stored_bit(schedule, row, column, held):
-    return ((schedule.preload[row] >> column) & 1) ^ held
-
-
 def cell_margin(waves, schedule, held, cells, start, end, node=pattern.cell_node):
-    """Smallest signed margin (Q - QB) over the window, positive where a cell holds its preload."""
+    """Smallest signed margin (Q - QB) over the window, positive where a cell holds the value that
+    the schedule has put there. The cycle of a write to the cell's row is left out."""
     worst = math.inf
     for row, column in cells:
-        sign = 1 if stored_bit(schedule, row, column, held) else -1
-        q = waves.window(node(row, column, "q"), start, end)[1]
-        qb = waves.window(node(row, column, "qb"), start, end)[1]
-        worst = min(worst, min(sign * (high - low) for high, low in zip(q, qb)))
+        for since, until, bit in schedule.held_spans(row, column, start, end):
+            sign = 1 if bit ^ held else -1
+            q = waves.window(node(row, column, "q"), since, until)[1]
+            qb = waves.window(node(row, column, "qb"), since, until)[1]
+            worst = min(worst, min(sign * (high - low) for high, low in zip(q, qb)))
     return worst
 
 
 def lost_cells(waves, schedule, held, when, vdd):
-    """Cells that do not hold their preload at one instant, with the rail restored."""
-    lost = 0
+    """Cells that do not hold their last written or preloaded value at one instant, with the rail restored."""
+    lost, memory = 0, schedule.memory()
     for row in range(pattern.ROWS):
         for column in range(BITS):
-            sign = 1 if stored_bit(schedule, row, column, held) else -1
+            bit = (memory[row] >> column) & 1
+            sign = 1 if bit ^ held else -1
             margin = sign * (waves.at(pattern.cell_node(row, column, "q"), when)
                              - waves.at(pattern.cell_node(row, column, "qb"), when))
             if not margin > vdd / 2:
@@ -253,11 +252,38 @@ def cpu_seconds(folder):
     return total
 
 
+def precharge_edges(schedule, waves, vdd):
+    """Smallest lead of the precharge's release (PCHB rising) over the read word line, and smallest
+    lag of its return (PCHB falling) after both that word line and REN have fallen, over every read."""
+    leads, lags = [], []
+    for cycle in schedule.timed():
+        if not cycle.reads:
+            continue
+        line = f"v(xdut.rwl{cycle.addr})"
+        start, end = cycle.edge - pattern.PERIOD / 2, cycle.edge + pattern.PERIOD / 2
+        release = rising_edges(waves, "v(xdut.pchb)", vdd, start, end)
+        opens = rising_edges(waves, line, vdd, start, end)
+        if not release or not opens:
+            raise MeasureError(f"{waves.path}: PCHB or RWL{cycle.addr} never rises in the read at {cycle.edge:.4g} s")
+        closes = falling_edge(waves, line, vdd, opens[0], end + pattern.PERIOD / 2)
+        latch = falling_edge(waves, "v(xdut.ren)", vdd, opens[0], end + pattern.PERIOD / 2)
+        restore = falling_edge(waves, "v(xdut.pchb)", vdd, release[0], end + pattern.PERIOD / 2)
+        leads.append(opens[0] - release[0])
+        lags.append(restore - max(closes, latch))
+    if not leads:
+        raise MeasureError(f"{schedule.name}: the schedule reads nothing")
+    return {"precharge_lead_ns": min(leads) * 1e9, "precharge_lag_ns": min(lags) * 1e9}
+
+
 def function_figures(folder, vdd):
     held = held_pattern(folder, "function")
+    schedule = pattern.function()
     waves = load(Path(folder) / "function.dat")
-    errors, reads = readback(pattern.function(), waves, vdd, held)
-    return {"errors": errors, "reads_checked": reads, "cpu_s": cpu_seconds(folder)}
+    errors, reads = readback(schedule, waves, vdd, held)
+    figures = {"errors": errors, "reads_checked": reads}
+    figures |= precharge_edges(schedule, waves, vdd)
+    figures["cpu_s"] = cpu_seconds(folder)
+    return figures
 
 
 def falling_edge(waves, name, vdd, start, end):
@@ -400,11 +426,14 @@ def read_access_figures(folder, vdd):
             else:
                 missing += 1
     errors, _ = readback(schedule, waves, vdd)
-    return {"access_ns": max(delays) * 1e9 if delays and not missing else math.nan, "read_errors": errors, "late_bits": missing,
-            "cpu_s": cpu_seconds(folder)}
+    figures = {"access_ns": max(delays) * 1e9 if delays and not missing else math.nan, "read_errors": errors, "late_bits": missing}
+    figures |= precharge_edges(schedule, waves, vdd)
+    figures["cpu_s"] = cpu_seconds(folder)
+    return figures
 
 
 SLEEP_WINDOW = 10e-6
+SETTLED_DRIFT = 1e-3
 
 
 def sleep_current_figures(folder, vdd):
@@ -419,6 +448,11 @@ def sleep_current_figures(folder, vdd):
     sleep_ua = (corner.average("ivddr", *asleep) + corner.average("ibias", *asleep)) * 1e6
     if awake_ua <= 0:
         raise MeasureError(f"the awake array current is {awake_ua:.4g} uA, not a leakage")
+    # A rail still falling draws on the decap, with the pass device off, so its current is no sleep current.
+    drift = corner.at("vcell", asleep[1]) - corner.at("vcell", asleep[0])
+    if abs(drift) > SETTLED_DRIFT:
+        raise MeasureError(f"{corner.path}: VCELL moves {drift * 1e3:.3g} mV over the last {SLEEP_WINDOW * 1e6:.0f} us, "
+                           f"more than {SETTLED_DRIFT * 1e3:.0f} mV, so the rail has not settled")
     return {
         "sleep_ratio": sleep_ua / awake_ua,
         "sleep_ua": sleep_ua,
@@ -426,7 +460,7 @@ def sleep_current_figures(folder, vdd):
         "bias_ua": corner.average("ibias", *asleep) * 1e6,
         "vdd_sleep_leak_ua": corner.average("ivdd", *asleep) * 1e6,
         "sleep_rail_v": corner.at("vcell", asleep[1]),
-        "sleep_rail_drift_mv": (corner.at("vcell", asleep[1]) - corner.at("vcell", asleep[0])) * 1e3,
+        "sleep_rail_drift_mv": drift * 1e3,
         "margin_mv": min(cell_margin(waves, schedule, 0, pattern.PROBES, cycles[0].edge, schedule.stop)
                          for waves in (reference, corner)) * 1e3,
         "cpu_s": cpu_seconds(folder),

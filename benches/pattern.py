@@ -154,6 +154,26 @@ class Schedule:
             changes += [(cycle.edge, 1), (cycle.edge + PERIOD / 2, 0)]
         return changes
 
+    def memory(self):
+        """Every row's word for pattern 0 once the schedule has run."""
+        memory = dict(self.preload)
+        for cycle in self.timed():
+            if cycle.writes:
+                memory[cycle.addr] = cycle.din & WORD_MASK
+        return memory
+
+    def held_spans(self, row, column, start, end):
+        """(from, to, bit) for each stretch of the window over which a cell holds one value.
+
+        The cycle of each write to the cell's row is left out, because the cell flips inside it."""
+        spans, bit, since = [], (self.preload[row] >> column) & 1, start
+        for cycle in self.timed():
+            if cycle.writes and cycle.addr == row:
+                spans.append((since, min(cycle.edge, end), bit))
+                bit, since = (cycle.din >> column) & 1, max(since, cycle.edge + PERIOD)
+        spans.append((since, end, bit))
+        return [span for span in spans if span[0] < span[1]]
+
     def expected(self):
         """(sample time, expected word, read) after each cycle once a read has happened, for pattern 0.
 
@@ -260,19 +280,36 @@ def function():
     return schedule
 
 
-def sleep_and_hold(schedule):
+def sleep_and_hold(schedule, write_row=None):
     """Sleep entry, then the clock stops in RETAIN. SLEEP falls a setup time before the edge that
-    enters WAKE, and the next edge enters ACTIVE."""
-    schedule.idle(ENTRY["retain"] + 1, sleep=1)
+    enters WAKE, and the next edge enters ACTIVE.
+
+    With write_row, the edge that samples SLEEP=1 writes the checkerboard into that row, which
+    must complete."""
+    entry = ENTRY["retain"] + 1
+    if write_row is not None:
+        schedule.write(write_row, checkerboard(write_row), sleep=1)
+        entry -= 1
+    schedule.idle(entry, sleep=1)
     schedule.idle(gap=RETAIN_HOLD, at_setup=("sleep",))
     schedule.idle()
 
 
+# Row written on the edge that samples SLEEP=1. It is preloaded with its inverse, so every bit of
+# the write flips its cell.
+SLEEP_WRITE_ROW = 5
+
+
 def retention():
-    """Checkerboard preloaded, sleep, a long hold with the clock stopped, wake and read every row."""
-    schedule = Schedule("retention", preload={row: checkerboard(row) for row in range(ROWS)}, probes=True)
+    """Checkerboard held through sleep, a long hold with the clock stopped, wake and read every row.
+
+    The row written on the sleep edge starts as its inverse, so the hold starts from the whole
+    checkerboard only if that write completes."""
+    preload = {row: checkerboard(row) for row in range(ROWS)}
+    preload[SLEEP_WRITE_ROW] ^= WORD_MASK
+    schedule = Schedule("retention", preload=preload, probes=True)
     start(schedule)
-    sleep_and_hold(schedule)
+    sleep_and_hold(schedule, write_row=SLEEP_WRITE_ROW)
     for row in range(ROWS):
         schedule.read(row)
     return schedule
@@ -306,19 +343,29 @@ def wake():
     """SLEEP released just after the edge that enters each state of the sleep entry.
 
     The edge that enters ACTIVE carries a write, which must be ignored because READY is still low,
-    and the first access after READY reads that row back."""
-    schedule = Schedule("wake", preload={row: checkerboard(row) for row in range(ROWS)}, probes=True)
+    and the first access after READY reads that row back. The first sleep edge carries a write,
+    which must complete, and that row is read back after the first wake."""
+    preload = {row: checkerboard(row) for row in range(ROWS)}
+    preload[SLEEP_WRITE_ROW] ^= WORD_MASK
+    schedule = Schedule("wake", preload=preload, probes=True)
     start(schedule)
     schedule.read(0)
     for episode, state in enumerate(ENTRY):
         row = 3 * episode + 1
-        schedule.idle(ENTRY[state] + 1, sleep=1)
+        entry = ENTRY[state] + 1
+        if not episode:
+            schedule.write(SLEEP_WRITE_ROW, checkerboard(SLEEP_WRITE_ROW), sleep=1)
+            entry -= 1
+        schedule.idle(entry, sleep=1)
         if state == "retain":
             schedule.idle(sleep=1, gap=RETAIN_HOLD)
         schedule.idle()
         schedule.write(row, checkerboard(row) ^ WORD_MASK, executes=False)
         schedule.read(row)
-        schedule.idle()
+        if episode:
+            schedule.idle()
+        else:
+            schedule.read(SLEEP_WRITE_ROW)
     return schedule
 
 
@@ -335,7 +382,7 @@ def read_access():
 
 
 AWAKE_IDLE = 3e-6
-SLEEP_SETTLE = 40e-6
+SLEEP_SETTLE = 150e-6
 
 
 def sleep_current():
@@ -351,16 +398,24 @@ def sleep_current():
 ACTIVE_CYCLES = 20
 
 
+ACTIVE_WORDS = (0x5555, 0xAAAA)
+
+
 def active_power():
-    """Alternating writes and reads of the inverse checkerboard."""
-    schedule = Schedule("active_power", preload={row: checkerboard(row) for row in range(ROWS)})
+    """Alternating writes and reads, whose words alternate too, so that DIN, the write bitlines and
+    DOUT toggle at every access. The first write of each row flips every cell of it."""
+    accesses = [(cycle % ROWS, ACTIVE_WORDS[cycle // 2 % 2]) for cycle in range(ACTIVE_CYCLES)]
+    preload = {row: ACTIVE_WORDS[0] for row in range(ROWS)}
+    for cycle, (row, word) in enumerate(accesses):
+        if cycle < ROWS:
+            preload[row] = word ^ WORD_MASK if cycle % 2 == 0 else word
+    schedule = Schedule("active_power", preload=preload)
     start(schedule)
-    for cycle in range(ACTIVE_CYCLES):
-        row = cycle % ROWS
+    for cycle, (row, word) in enumerate(accesses):
         if cycle % 2:
             schedule.read(row)
         else:
-            schedule.write(row, checkerboard(row) ^ WORD_MASK)
+            schedule.write(row, word)
     return schedule
 
 

@@ -143,7 +143,11 @@ XBWEN WPHB WEN VDD VSS businv
 XBREN RPHB REN VDD VSS businv
 XBLE LEBI LE VDD VSS businv
 XBLEB LEI LEB VDD VSS businv
-XPCON PCON LEBI SLPL VDD VSS sg13g2_nor2_2
+* Precharge is off only through a latched read and in sleep. It turns off with LEBI, after CLK
+* rises and before CLKD opens the read word line, and on again only once CLKD has fallen, after
+* the word line and REN have closed. Every write and idle cycle keeps RBL held at VDD, because a
+* floating RBL follows its write bitline neighbours by coupling.
+XPCON PCON READ LEBI SLPL VDD VSS sg13g2_a21oi_2
 XBPCH PCON PCHB VDD VSS businv
 XSLPB SLPB SLPL VDD VSS sg13g2_inv_2
 XBSLP SLPB SLP VDD VSS businv

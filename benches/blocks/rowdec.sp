@@ -243,7 +243,7 @@ while k < cycles
     let high_$line = at_high gt vh
   end
   let bus = bus + (low_LE ne 1) + (low_LEB ne 0) + (low_PCHB ne this_slp) + (low_SLP ne this_slp)
-  let bus = bus + (high_LE ne 0) + (high_LEB ne 1) + (high_PCHB ne 1) + (high_SLP ne this_slp)
+  let bus = bus + (high_LE ne 0) + (high_LEB ne 1) + (high_PCHB ne max(this_rd, this_slp)) + (high_SLP ne this_slp)
 
   let k = k + 1
 end

@@ -101,15 +101,28 @@ def dout_columns(schedule, times, held=0, delay=2e-9, override=None):
 
 def cell_columns(schedule, times, held, cells, margins=None, node=pattern.cell_node):
     """Q and QB of each cell around VDD / 2. margins maps a cell to (time, signed margin) corners,
-    positive while the cell holds its preload, and the others hold a full VDD."""
+    positive while the cell holds its preload or the word last written to its row, and the others
+    hold a full VDD. A written cell flips half a period after its write's clock edge."""
     margins = margins or {}
     columns = {}
+    writes = [cycle for cycle in schedule.timed() if cycle.writes]
     for row, column in cells:
-        sign = 1 if ((schedule.preload[row] >> column) & 1) ^ held else -1
+        flips = [(cycle.edge + pattern.PERIOD / 2, (cycle.din >> column) & 1) for cycle in writes if cycle.addr == row]
+        stored = [(schedule.preload[row] >> column) & 1] * len(times)
+        for index, time in enumerate(times):
+            for edge, bit in flips:
+                if time >= edge:
+                    stored[index] = bit
         track = linear(times, margins[row, column]) if (row, column) in margins else [VDD] * len(times)
-        columns[node(row, column, "q")] = [VDD / 2 + sign * margin / 2 for margin in track]
-        columns[node(row, column, "qb")] = [VDD / 2 - sign * margin / 2 for margin in track]
+        signs = [1 if bit ^ held else -1 for bit in stored]
+        columns[node(row, column, "q")] = [VDD / 2 + sign * margin / 2 for sign, margin in zip(signs, track)]
+        columns[node(row, column, "qb")] = [VDD / 2 - sign * margin / 2 for sign, margin in zip(signs, track)]
     return columns
+
+
+def write_corners(schedule):
+    """Times around each write, so that a coarse grid still draws its cells' flips."""
+    return [cycle.edge + step * pattern.PERIOD / 2 for cycle in schedule.timed() if cycle.writes for step in range(3)]
 
 
 def extracted_array_node(row, column, node="q"):
@@ -360,7 +373,7 @@ class Retention(HoldBench, unittest.TestCase):
     def write(self, held=0, rail=None, margins=None, override=None):
         margins = margins or {}
         corners = [time for track in margins.values() for time, _ in track] + [time for time, _ in rail or self.settling()]
-        times = timeline(self.spans, corners)
+        times = timeline(self.spans, corners + write_corners(self.schedule))
         columns = {"time": times} | dout_columns(self.schedule, times, held, override=override)
         columns |= self.rail_columns(times, rail or self.settling())
         columns |= cell_columns(self.schedule, times, held, pattern.PROBES, margins)
@@ -787,15 +800,59 @@ class ReadAccess(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def write(self, delay_of):
+    def write(self, delay_of, edges_of=lambda index: (0.9e-9, 1.45e-9), omit=()):
+        """edges_of(read) gives the precharge's lead over the word line and its lag after REN falls.
+
+        In each read PCHB rises 0.3 ns after the clock, the word line 1.2 ns after it and both the
+        word line and REN fall at the clock's fall."""
         clock = ramp(self.times, [(0, 0)] + sum(([(cycle.edge - 25e-12, 1), (cycle.edge + 5e-9 - 25e-12, 0)] for cycle in self.schedule.timed()), []))
         columns = {"v(clk)": clock}
         for bit in range(16):
             changes = [(0.0, 0)] + [(cycle.edge + delay_of(index, bit) - 25e-12, (self.schedule.preload[cycle.addr] >> bit) & 1)
                                     for index, cycle in enumerate(self.reads)]
             columns[f"v(dout{bit})"] = ramp(self.times, changes)
+        precharge, enable, lines = [(0.0, 0)], [(0.0, 0)], {14: [(0.0, 0)], 15: [(0.0, 0)]}
+        for index, cycle in enumerate(self.reads):
+            lead, lag = edges_of(index)
+            opens, closes = cycle.edge + 1.2e-9, cycle.edge + 5e-9
+            precharge += [(opens - lead, 1), (closes + lag, 0)]
+            enable += [(opens + 0.1e-9, 1), (closes, 0)]
+            lines[cycle.addr] += [(opens, 1), (closes - 0.05e-9, 0)]
+        columns["v(xdut.pchb)"] = ramp(self.times, precharge)
+        columns["v(xdut.ren)"] = ramp(self.times, enable)
+        for row, changes in lines.items():
+            columns[f"v(xdut.rwl{row})"] = ramp(self.times, changes)
+        for name in omit:
+            del columns[name]
         write_waves(Path(self.folder.name) / "read_access.dat", {"time": self.times} | columns)
         return measure.read_access_figures(self.folder.name, VDD)
+
+    def test_precharge_edges(self):
+        figures = self.write(lambda index, bit: 1.5e-9)
+        self.assertAlmostEqual(figures["precharge_lead_ns"], 0.9, delta=0.03)
+        self.assertAlmostEqual(figures["precharge_lag_ns"], 1.45, delta=0.03)
+        self.assertAlmostEqual(figures["precharge_order_ns"], 0.9, delta=0.03)
+
+    def test_worst_precharge_edge_in_either_order(self):
+        for worst in (0, 4):
+            with self.subTest(read=worst):
+                figures = self.write(lambda index, bit: 1.5e-9,
+                                     lambda index: (0.35e-9, 1.45e-9) if index == worst else (0.9e-9, 1.45e-9))
+                self.assertAlmostEqual(figures["precharge_lead_ns"], 0.35, delta=0.03)
+                figures = self.write(lambda index, bit: 1.5e-9,
+                                     lambda index: (0.9e-9, 0.6e-9) if index == 4 - worst else (0.9e-9, 1.45e-9))
+                self.assertAlmostEqual(figures["precharge_lag_ns"], 0.6, delta=0.03)
+                self.assertAlmostEqual(figures["precharge_order_ns"], 0.6, delta=0.03)
+
+    def test_precharge_restored_while_the_latch_is_open_is_negative(self):
+        figures = self.write(lambda index, bit: 1.5e-9, lambda index: (0.9e-9, -0.4e-9) if index == 2 else (0.9e-9, 1.45e-9))
+        self.assertAlmostEqual(figures["precharge_lag_ns"], -0.4, delta=0.03)
+        self.assertLess(figures["precharge_order_ns"], 0)
+
+    def test_missing_precharge_or_word_line_fails(self):
+        for name in ("v(xdut.pchb)", "v(xdut.ren)", "v(xdut.rwl15)"):
+            with self.subTest(name=name), self.assertRaises(measure.MeasureError):
+                self.write(lambda index, bit: 1.5e-9, omit=(name,))
 
     def test_worst_bit_and_read(self):
         figures = self.write(lambda index, bit: 3.0e-9 if (index, bit) == (2, 9) else 1.5e-9)
@@ -912,11 +969,12 @@ class SleepCurrent(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def write(self, name, awake, asleep, bias, margins=None):
+    def write(self, name, awake, asleep, bias, margins=None, rail=None):
         # the supply current drops once the sleep entry has started, after the awake window
         ivddr = [awake if time < self.stopped.edge + 0.2e-6 else asleep for time in self.times]
-        # VCELL rises 2 mV over the last 10 us
-        vcell = linear(self.times, [(0.0, 0.44), (self.schedule.stop - 10e-6, 0.44), (self.schedule.stop, 0.442)])
+        # VCELL rises 2 mV over the last 10 us unless the test draws its own rail
+        stop = self.schedule.stop
+        vcell = linear(self.times, rail or [(0.0, 0.44), (stop - 10e-6, 0.44), (stop, 0.442)])
         columns = {"time": self.times, "v(clk)": [0.0] * len(self.times), "vcell": vcell,
                    "ivdd": [0.3e-6] * len(self.times), "ivddr": ivddr, "ibias": [bias] * len(self.times)}
         write_all(Path(self.folder.name) / name, columns | cell_columns(self.schedule, self.times, 0, pattern.PROBES, margins))
@@ -931,9 +989,23 @@ class SleepCurrent(unittest.TestCase):
         self.assertAlmostEqual(figures["bias_ua"], 0.011, places=6)
         self.assertAlmostEqual(figures["vdd_sleep_leak_ua"], 0.3, places=4)
         self.assertAlmostEqual(figures["sleep_rail_v"], 0.442, delta=1e-6)
-        self.assertAlmostEqual(figures["sleep_rail_drift_mv"], 2.0, delta=1e-3)
+        self.assertAlmostEqual(figures["rail_drift_mv"], 2.0, delta=1e-3)
         self.assertAlmostEqual(figures["margin_mv"], 1200, delta=1e-6)
         self.assertAlmostEqual(figures["cpu_s"], 119.75, places=9)
+
+    def test_drift_of_a_falling_rail_and_of_a_dip(self):
+        stop = self.schedule.stop
+        rails = {
+            "falls 3 mV": ([(0.0, 0.50), (stop - 10e-6, 0.443), (stop, 0.440)], 3.0),
+            "dips 1.5 mV and returns": ([(0.0, 0.44), (stop - 6e-6, 0.44), (stop - 5.5e-6, 0.4385), (stop - 4.5e-6, 0.4385), (stop - 4e-6, 0.44)], 1.5),
+            "settled before the window": ([(0.0, 0.50), (stop - 10.5e-6, 0.44)], 0.0),
+        }
+        for label, (rail, drift) in rails.items():
+            with self.subTest(rail=label):
+                self.write("sleep_current_0.dat", 0.70e-6, 0.20e-6, 10e-9)
+                self.write("sleep_current_1.dat", 0.90e-6, 0.25e-6, 11e-9, rail=rail)
+                figures = measure.sleep_current_figures(self.folder.name, 1.32)
+                self.assertAlmostEqual(figures["rail_drift_mv"], drift, delta=2e-3)
 
     def test_margin_from_either_run(self):
         for weak in ("sleep_current_0.dat", "sleep_current_1.dat"):

@@ -72,7 +72,7 @@ class Checkerboard(unittest.TestCase):
 
 class Counts(unittest.TestCase):
     def test_edges_writes_and_reads(self):
-        known = {"function": (34, 16, 16), "retention": (26, 0, 16), "retention_low": (12, 0, 2),
+        known = {"function": (34, 16, 16), "retention": (26, 1, 16), "retention_low": (12, 0, 2),
                  "read_access": (6, 0, 5)}
         for name, (edges, writes, reads) in known.items():
             with self.subTest(name):
@@ -353,6 +353,70 @@ class Wake(unittest.TestCase):
             self.assertTrue(read.reads)
             self.assertEqual(read.addr, cycles[index].addr)
             self.assertEqual(samples[round((read.edge + PERIOD) / PERIOD)], pattern.checkerboard(read.addr))
+
+
+class SleepEdgeWrite(unittest.TestCase):
+    def test_write_on_the_edge_that_samples_sleep(self):
+        for build in (pattern.retention, pattern.wake):
+            with self.subTest(build.__name__):
+                schedule = build()
+                cycles = schedule.timed()
+                first_sleep = next(index for index, cycle in enumerate(cycles) if cycle.sleep)
+                write = cycles[first_sleep]
+                self.assertTrue(write.writes)
+                self.assertEqual(write.addr, pattern.SLEEP_WRITE_ROW)
+                self.assertEqual(schedule.preload[write.addr], write.din ^ pattern.WORD_MASK)
+                self.assertEqual(schedule.memory()[write.addr], pattern.checkerboard(write.addr))
+
+    def test_wake_reads_the_sleep_edge_write_back(self):
+        schedule = pattern.wake()
+        cycles = schedule.timed()
+        write = next(index for index, cycle in enumerate(cycles) if cycle.sleep)
+        later = [cycle for cycle in cycles[write + 1:] if cycle.reads and cycle.addr == pattern.SLEEP_WRITE_ROW]
+        self.assertTrue(later)
+        samples = {round(when / PERIOD): word for when, word, _ in schedule.expected()}
+        self.assertEqual(samples[round((later[0].edge + PERIOD) / PERIOD)], pattern.checkerboard(pattern.SLEEP_WRITE_ROW))
+
+
+class Memory(unittest.TestCase):
+    def test_last_word_written(self):
+        schedule = pattern.Schedule("memory", preload={0: 0x1234, 1: 0x0F0F})
+        schedule.write(0, 0xBEEF)
+        schedule.write(1, 0x1111, executes=False)
+        schedule.write(0, 0x0001)
+        self.assertEqual(schedule.memory(), {0: 0x0001, 1: 0x0F0F})
+
+    def test_held_spans_leave_out_each_write_cycle(self):
+        schedule = pattern.Schedule("memory", preload={0: 0b01})
+        schedule.idle()
+        schedule.write(0, 0b10)
+        schedule.idle(3)
+        edge = schedule.timed()[1].edge
+        stop = schedule.stop
+        self.assertEqual(schedule.held_spans(0, 0, 0.0, stop), [(0.0, edge, 1), (edge + PERIOD, stop, 0)])
+        self.assertEqual(schedule.held_spans(0, 1, 0.0, stop), [(0.0, edge, 0), (edge + PERIOD, stop, 1)])
+        self.assertEqual(schedule.held_spans(0, 0, edge + 2 * PERIOD, stop), [(edge + 2 * PERIOD, stop, 0)])
+
+
+class ActivePower(unittest.TestCase):
+    def test_every_access_toggles_din_and_dout(self):
+        schedule = pattern.active_power()
+        accesses = [cycle for cycle in schedule.timed() if cycle.reads or cycle.writes]
+        self.assertEqual(len(accesses), pattern.ACTIVE_CYCLES)
+        writes = [cycle.din for cycle in accesses if cycle.writes]
+        self.assertTrue(all(after == before ^ pattern.WORD_MASK for before, after in zip(writes, writes[1:])))
+        reads = [word for _, word, read in schedule.expected() if read]
+        self.assertEqual(len(reads), pattern.ACTIVE_CYCLES // 2)
+        self.assertTrue(all(after == before ^ pattern.WORD_MASK for before, after in zip(reads, reads[1:])))
+
+    def test_first_write_of_each_row_flips_every_cell(self):
+        schedule = pattern.active_power()
+        seen = set()
+        for cycle in schedule.timed():
+            if cycle.writes and cycle.addr not in seen:
+                seen.add(cycle.addr)
+                self.assertEqual(schedule.preload[cycle.addr], cycle.din ^ pattern.WORD_MASK)
+        self.assertTrue(seen)
 
 
 class CommandLine(unittest.TestCase):

@@ -593,6 +593,17 @@ Break-even far beyond its goal at tt 100 C
    cut the regulator's current at tt, and would need its own review of the phase margin at ff 100 C.
    The stretch row stays printed with its figure.
 
+Typical sleep figures from a rail that had not settled
+   The README's typical sleep figures (0.0438 uA asleep at tt 27 C, a ratio of 3.97) came from an
+   older tree with a three-unit regulator tail, averaged over the last 10 us of a 40 us settle.
+   At tt 27 C the rail was still about 50 mV above its level there, falling at the rate that the
+   2 x IBIAS sink draws from the decap, with the pass device off, so the window saw the sink and
+   not the regulator. The settle is now 150 us and the row ``sleep_rail_drift`` fails any run
+   whose rail moves more than 1 mV over the window. Settled, the same bench at tt 27 C
+   (``signoff sim signoff/rsram.toml sleep_current --corner tt`` on commit 30f36f5, schematic
+   periphery with the extracted array) read 0.0997 uA asleep, a ratio of 8.66, with the rail
+   moving 0.00002 mV over the window.
+
 Planted faults
 --------------
 

@@ -54,6 +54,11 @@ VCELL_Y = 2.17
 WBL_X, AC_X, Q_X, PD_X = -1.14, -0.855, -0.57, -0.285
 RBL_X, RA_X, RD_X, READ_VSS_X = 1.65, 1.905, 2.235, RIGHT
 
+# Metal 3 tracks right of WBLB: a VSS shield, RBL, and VSS on the edge shared with the next column
+SHIELD_X = 1.58
+RBL_TRACK_X = 2.025
+RBL_JOG_Y = 0.53
+
 
 class Drawing:
     def __init__(self, layout, cell):
@@ -168,10 +173,25 @@ def draw_bitcell(cell):
     # bitline contacts up to metal 3
     for x in (WBL_X, -WBL_X, RBL_X):
         draw.box(METAL1, x - 0.15, 0.40, x + 0.15, NMOS_ROW + 0.105)
+    for x in (WBL_X, -WBL_X):
         draw.via1(x, NMOS_ROW)
         draw.box(METAL2, x - 0.15, 0.24, x + 0.15, NMOS_ROW + 0.10)
         draw.via2(x, NMOS_ROW)
         draw.box(METAL3, x - 0.10, 0.0, x + 0.10, HEIGHT)
+
+    # RBL jogs right on metal 2 to its track, kept low and narrow to stay clear of WWL and WBLB
+    draw.via1(RBL_X, RBL_JOG_Y)
+    draw.box(METAL2, RBL_X - 0.10, RBL_JOG_Y - 0.145, RBL_TRACK_X + 0.10, RBL_JOG_Y + 0.145)
+    draw.via2(RBL_TRACK_X, RBL_JOG_Y)
+    draw.box(METAL3, RBL_TRACK_X - 0.10, 0.0, RBL_TRACK_X + 0.10, HEIGHT)
+
+    # RBL runs between two VSS tracks, so that no write bitline or other column's RBL lies beside
+    # it. Both are tied to the rail at the cell's foot and reach below it to cover their vias.
+    draw.box(METAL2, SHIELD_X - 0.10, -0.145, READ_VSS_X + 0.10, 0.145)
+    draw.via1(2.25, 0.0)
+    for x in (SHIELD_X, READ_VSS_X):
+        draw.via2(x, 0.0)
+        draw.box(METAL3, x - 0.10, -0.145, x + 0.10, HEIGHT)
 
     # word lines
     draw.box(METAL2, LEFT, WWL_Y - 0.10, RIGHT, WWL_Y + 0.10)
@@ -185,7 +205,7 @@ def bitcell_ports():
         "RWL": (METAL2, 0.0, RWL_Y),
         "WBL": (METAL3, WBL_X, 1.6),
         "WBLB": (METAL3, -WBL_X, 1.6),
-        "RBL": (METAL3, RBL_X, 1.6),
+        "RBL": (METAL3, RBL_TRACK_X, 1.6),
         "VCELL": (METAL1, 1.0, VCELL_Y),
         "VDDR": (METAL1, 1.5, HEIGHT),
         "VSS": (METAL1, 1.0, 0.0),

@@ -240,7 +240,10 @@ cannot share diffusion and contacts between devices as a dense cell must. The sc
 mirrored, so each pair of rows shares its VSS rail and substrate tie, or its VDDR rail, n-well tie
 and n-well. Every cell holds a substrate tie and an n-well tie on VDDR, and neighbouring columns
 share the contact of the read stack's VSS. Word lines run on Metal2 and bitlines on Metal3, and
-Metal3 straps on the right join the rows' VSS, VDDR and VCELL lines. The 16 x 16 array covers
+Metal3 straps on the right join the rows' VSS, VDDR and VCELL lines. Each read bitline runs
+between two VSS tracks on Metal3, a shield on the side of its column's WBLB and a track on the
+edge that each mirrored pair of columns shares, so no write bitline or other read bitline lies
+beside it. The 16 x 16 array covers
 2692.6 um2 (64.54 um by 41.72 um, wells included). `doc/rs_bitcell.png` and `doc/rs_array.png` picture it
 (`make layout_png`).
 
@@ -250,11 +253,13 @@ planted layout fault (`tests/faults/wwl_via_dropped.patch`, AC1's via to WWL dra
 failed LVS, as it should. The project's own script, `scripts/layout_rules.py`, found every N+ area
 within 0.63 um of a substrate tie (LU.b allows 20 um) and no wide-line spacing below the rules.
 
-`make extracted` runs `signoff extract`, whose netlist from Magic holds 8302 capacitors, 1443 fF in
-all. A read bitline carries 13.8 fF, 8.5 fF of it to its own WBLB track. The macro benches simulate
-a copy with every coupling capacitor taken to VSS at both ends (`scripts/decouple.py`), because the
-coupled netlist made a macro run five to seven times slower. On the coupled netlist, read access
-at ss 1.08 V 0 C was 2.49 ns, and on the decoupled one 2.53 ns (`signoff sim`, design notes).
+`make extracted` runs `signoff extract`, whose netlist from Magic holds 8056 capacitors, 1735 fF in
+all. A read bitline carries 22.6 fF, 17.8 fF of it to VSS (7.7 fF to its shield) and 1.8 fF to
+its own WBLB track. The macro benches simulate a copy with every coupling capacitor taken to VSS at
+both ends (`scripts/decouple.py`), because the coupled netlist made a macro run five to seven times
+slower. On the coupled netlist of the array as first drawn, with the read bitline beside WBLB,
+read access at ss 1.08 V 0 C was 2.49 ns, and on the decoupled one 2.53 ns (`signoff sim`, design
+notes).
 
 ## Setting up and testing
 

@@ -44,7 +44,7 @@ layout_png: layout
 	$(PYTHON) layout/png.py build/gds/rs_bitcell.gds doc/rs_bitcell.png --width 480
 	$(PYTHON) layout/png.py build/gds/rs_array.gds doc/rs_array.png --width 560
 
-stimuli: $(BENCHES:%=benches/%.stim) benches/array_read.ic
+stimuli: $(BENCHES:%=benches/%.stim) benches/array_read.ic benches/array_write_read.stim
 
 benches/array_read.ic: benches/pattern.py
 	$(PYTHON) benches/pattern.py array_read -o $@

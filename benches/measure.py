@@ -503,6 +503,95 @@ def array_read_figures(folder, vdd):
     }
 
 
+def cycle_edges(waves, vdd, count):
+    """The edge of each cycle of the write-then-read bench, where LE falls, and the end of the run."""
+    edges = [when for when, sense in waves.crossings("v(le)", vdd / 2) if sense < 0]
+    if len(edges) != count:
+        raise MeasureError(f"{waves.path}: LE falls {len(edges)} times for {count} cycles")
+    return edges + [waves.time[-1]]
+
+
+def sense_trip(waves):
+    """RBL of the spare column where its SENSE rises through it."""
+    rbl, sense, time = waves["v(rbl_trip)"], waves["v(xtrip.sense)"], waves.time
+    for index in range(1, len(time)):
+        before, after = sense[index - 1] - rbl[index - 1], sense[index] - rbl[index]
+        if before < 0 <= after:
+            share = before / (before - after)
+            return rbl[index - 1] + share * (rbl[index] - rbl[index - 1])
+    raise MeasureError(f"{waves.path}: SENSE of the trip column never rises through its RBL")
+
+
+def write_read_margin(waves, edges):
+    """Smallest signed margin of the probed cells, leaving out the cycles that write the cell's row."""
+    worst, preload = math.inf, pattern.write_read_preload()
+    for row, column in pattern.WRITE_READ_PROBES:
+        bit = (preload[row] >> column) & 1
+        held, spans = waves.time[0], []
+        for (kind, line, word), start, end in zip(pattern.WRITE_READ_CYCLES, edges, edges[1:]):
+            if kind == "write" and line == row:
+                spans.append((held, start, bit))
+                held, bit = end, (word >> column) & 1
+        spans.append((held, waves.time[-1], bit))
+        for start, end, bit in spans:
+            if end <= start:
+                continue
+            sign = 1 if bit else -1
+            q = waves.window(pattern.array_node(row, column, "q"), start, end)[1]
+            qb = waves.window(pattern.array_node(row, column, "qb"), start, end)[1]
+            worst = min(worst, min(sign * (high - low) for high, low in zip(q, qb)))
+    return worst
+
+
+def array_write_read_figures(folder, vdd):
+    """Bitline excursions beyond the rails, and the errors and margins of writes and reads next to them.
+
+    A written row is judged at the end of its cycle, on every cell, and a read on DOUT just before
+    the next edge. read1_min_v is the lowest bitline of a column that reads 1 while its word line
+    and REN are open."""
+    waves = load(Path(folder) / "array_write_read.dat")
+    cycles = pattern.WRITE_READ_CYCLES
+    edges = cycle_edges(waves, vdd, len(cycles))
+    lines = [f"v({name}{column})" for name in ("rbl", "wbl", "wblb") for column in range(BITS)]
+    highest = max(max(waves[line]) for line in lines)
+    lowest = min(min(waves[line]) for line in lines)
+
+    errors, read1 = 0, math.inf
+    for index, ((kind, row, _), word) in enumerate(zip(cycles, pattern.write_read_words())):
+        start, end = edges[index], edges[index + 1]
+        line = f"v({'wwl' if kind == 'write' else 'rwl'}{row})"
+        opens = rising_edges(waves, line, vdd, start, end)
+        if not opens:
+            raise MeasureError(f"{waves.path}: {line} does not open in cycle {index}")
+        if kind == "write":
+            for column in range(BITS):
+                sign = 1 if (word >> column) & 1 else -1
+                margin = sign * (waves.at(pattern.array_node(row, column, "q"), end)
+                                 - waves.at(pattern.array_node(row, column, "qb"), end))
+                if not margin > vdd / 2:
+                    errors += 1
+            continue
+        closes = [when for when, sense in waves.crossings("v(ren)", vdd / 2, opens[0], end) if sense < 0]
+        if not closes:
+            raise MeasureError(f"{waves.path}: REN does not close in cycle {index}")
+        errors += word_errors(waves, end - pattern.SAMPLE_BEFORE_EDGE, word, vdd)
+        for column in range(BITS):
+            if (word >> column) & 1:
+                read1 = min(read1, waves.extreme(f"v(rbl{column})", opens[0], closes[0], min))
+    if math.isinf(read1):
+        raise MeasureError("array_write_read: no read returns a 1")
+
+    return {
+        "bitline_overshoot_mv": (highest - vdd) * 1e3,
+        "bitline_undershoot_mv": -lowest * 1e3,
+        "write_read_errors": errors,
+        "read1_min_v": read1,
+        "sense_trip_v": sense_trip(waves),
+        "margin_mv": write_read_margin(waves, edges) * 1e3,
+        "cpu_s": cpu_seconds(folder),
+    }
+
+
 def active_power_figures(folder, vdd):
     schedule = pattern.active_power()
     waves = load(Path(folder) / "active_power.dat")
@@ -556,7 +645,8 @@ def stability_figures(folder, vdd):
 
 FIGURES = {"stability": stability_figures, "function": function_figures, "retention": retention_figures, "retention_low": retention_low_figures,
            "wake": wake_figures, "read_access": read_access_figures, "sleep_current": sleep_current_figures,
-           "active_power": active_power_figures, "discharge": discharge_figures, "array_read": array_read_figures}
+           "active_power": active_power_figures, "discharge": discharge_figures, "array_read": array_read_figures,
+           "array_write_read": array_write_read_figures}
 
 
 def main(argv=None):

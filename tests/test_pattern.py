@@ -317,6 +317,56 @@ class ArrayRead(unittest.TestCase):
         self.assertEqual(nodes, expected)
 
 
+class WriteRead(unittest.TestCase):
+    def setUp(self):
+        self.text = pattern.write_read_stimulus()
+
+    def source(self, name):
+        """Words of a source card, continuation lines joined."""
+        match = re.search(rf"^V{name} \S+ 0 (.*(?:\n\+.*)*)", self.text, re.M)
+        return match[1].replace("\n+", "").split()
+
+    def test_written_rows_hold_the_inverse(self):
+        self.assertEqual(pattern.write_read_preload(), {row: {1: 0x5555, 0: 0xAAAA}.get(row, 0) for row in range(16)})
+        self.assertEqual(pattern.write_read_words(), [0xAAAA, 0x5555, 0x5555, 0xAAAA])
+        preloads = [line for line in self.text.split("\n") if line.startswith(".ic")]
+        self.assertEqual(len(preloads), 256)
+        self.assertIn(".ic v(xarray.xr0c1.q)={vdd}", preloads)
+        self.assertIn(".ic v(xarray.xr1c1.q)=0", preloads)
+        self.assertIn(".ic v(xarray.xr7c4.q)=0", preloads)
+
+    def test_word_lines_in_their_cycles(self):
+        self.assertEqual(self.source("WWL1")[:5], ["PWL(0", "0", "{t_line+0*period}", "0", "{t_line+0*period+edge}"])
+        self.assertEqual(self.source("WWL0")[2], "{t_line+1*period}")
+        self.assertEqual(self.source("RWL0")[2], "{t_line+2*period}")
+        self.assertEqual(self.source("RWL1")[-2:], ["{t_line+t_open+3*period+edge}", "0)"])
+        self.assertEqual(self.source("WWL5"), ["0"])
+        self.assertEqual(self.source("RWL15"), ["0"])
+
+    def test_precharge_released_only_in_reads(self):
+        times = self.source("PCHB")[2::2]
+        self.assertEqual(times, ["{t_cycle+2*period}", "{t_cycle+2*period+edge}", "{t_back+2*period}",
+                                 "{t_back+2*period+edge}", "{t_cycle+3*period}", "{t_cycle+3*period+edge}",
+                                 "{t_back+3*period}", "{t_back+3*period+edge}"])
+        self.assertEqual(self.source("WEN").count("{vdd}"), 4)
+        self.assertEqual(self.source("REN")[2], "{t_line+2*period}")
+
+    def test_din_moves_to_the_second_word_after_the_first_edge(self):
+        self.assertEqual(self.source("DIN0"), ["PWL(0", "0", "{t_data+0*period-edge/2}", "0", "{t_data+0*period+edge/2}", "{vdd})"])
+        self.assertEqual(self.source("DIN1"), ["PWL(0", "{vdd}", "{t_data+0*period-edge/2}", "{vdd}", "{t_data+0*period+edge/2}", "0)"])
+        self.assertIn(".param t_stop = {t_cycle + 4 * period}", self.text)
+
+    def test_written_rows_and_diagonals_probed(self):
+        nodes = set(saved_nodes(self.text))
+        expected = {f"v(xarray.xr{row}c{column}.{node})" for row in (0, 1) for column in range(16) for node in ("q", "qb")}
+        expected |= {f"v({pattern.array_node(row, column, node)})" for row, column in pattern.PROBES for node in ("q", "qb")}
+        self.assertEqual(nodes, expected)
+        self.assertEqual(len(pattern.WRITE_READ_PROBES), len(set(pattern.WRITE_READ_PROBES)))
+
+    def test_cards_fit_a_line(self):
+        self.assertLessEqual(max(len(line) for line in self.text.split("\n")), 100)
+
+
 class RetentionLow(unittest.TestCase):
     def test_state_check_on_a_whole_microsecond(self):
         schedule = pattern.retention_low()
@@ -364,6 +414,12 @@ class CommandLine(unittest.TestCase):
             done = self.run_generator(name)
             self.assertEqual(done.returncode, 0, name)
             self.assertEqual(done.stdout, (ROOT / f"benches/{name}.stim").read_text(), name)
+
+    def test_committed_array_stimuli_are_current(self):
+        for name, path in (("array_read", "benches/array_read.ic"), ("array_write_read", "benches/array_write_read.stim")):
+            done = self.run_generator(name)
+            self.assertEqual(done.returncode, 0, name)
+            self.assertEqual(done.stdout, (ROOT / path).read_text(), name)
 
     def test_output_file(self):
         with tempfile.TemporaryDirectory() as folder:

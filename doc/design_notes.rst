@@ -605,3 +605,22 @@ A regulator slip that lowered the sleep current
    (not looked into further). The planted fault types the
    bias diode itself at 20 um, which raises every mirror's current, and the same run read a ratio
    of 0.56.
+
+Array bitlines
+--------------
+
+Read bitline driven past VDD by its own write bitline
+   In the third design review, a write of alternating words on Magic's coupled extraction
+   took the read bitline of a column that writes 0 to 1.83 V at ff 1.32 V 100 C as its WBLB rose.
+   Of RBL's 13.8 fF, 8.5 fF went to the WBLB track of its own column, 0.31 um away on Metal3, and
+   1.3 fF to the next column's RBL. The precharge was off whenever the DIN latch was shut, so RBL
+   floated through every write, and nothing static lay between the two tracks. With the precharge
+   held on through the writes, ``array_write_read`` on the old layout still read RBL 118 mV over
+   VDD at tt, 94 mV at ss and 131 mV at ff, and a read 1 beside two read 0s drooped to 1.03 V at
+   ss 1.08 V. Each cell now runs a VSS shield on Metal3 between WBLB and RBL and a second VSS track
+   on the edge that a mirrored pair of columns shares. RBL jogs on Metal2 to its track between them,
+   and both VSS tracks are tied to the cell's rail at its foot, so the pitch is unchanged. RBL now
+   couples 1.8 fF to WBLB, 0.28 fF to the next RBL and 7.7 fF to the shield (an extraction with
+   the shield labelled on its own), and carries 22.6 fF in all. The overshoot fell to 25 to 28 mV
+   at the three corners, and a read 1 no longer droops below VDD. The larger bitline slowed
+   ``array_read_bitline`` from 0.401 ns to 0.582 ns at ss 100 C, within its 1.0 ns.

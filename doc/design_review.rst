@@ -231,3 +231,111 @@ named here prints the figure at every corner that its row runs.
 Not found to fail in the first review: read access, wake from RETAIN, active power and phase margin
 at the sleep load. The first review did not read corner-by-corner DRV values, the OTA's mismatch
 offset, the layout or the drv bench's cost.
+
+Third review
+------------
+
+After the corners closed and the array was drawn, the landed macro was read as netlists and rerun
+on the kit: a coupled write on Magic's extraction of the drawn array with its 16 columns, the
+sleep figures' trees and rails, wake at the hot slow corner, the DRV of the kit's 6T macro cell
+beside rs_bitcell, and the stimulus of each bench. One more reader then took the planned fix for
+T1 with only the specification and the plan (C rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Writing alternating data into row 0 of the coupled extraction, the read bitline of a column
+       writing 0 rose to 1.83 V at ff 1.32 V 100 C, 0.51 V over VDD, as its WBLB rose. The
+       precharge was off whenever the DIN latch was shut, so RBL floated through every write, and
+       8.5 fF of its 13.8 fF coupled to its own WBLB track. The macro benches use the copy with the
+       coupling taken to VSS, so none of them could see it. With the precharge held on through the
+       write, RBL still peaked 0.14 V (tt) and 0.16 V (ff) over VDD.
+     - serious
+     - The precharge is off only from CLK rise to CLKD fall of a latched read, and in sleep
+       (``XPCON`` in rs_rowdec is an AOI of READ and LEBI with SLPL). Each cell runs a VSS shield
+       on Metal3 between WBLB and RBL and a VSS track on the edge shared with the mirrored
+       neighbour, so RBL couples 1.8 fF to WBLB and 7.7 fF to its shield.
+     - ``array_write_read`` in ``signoff/rs_array.toml``, on the coupled extraction at tt, ss and
+       ff: rows ``bitline_overshoot`` and ``bitline_undershoot`` (at most 100 mV) and
+       ``write_read_errors`` (0). RESULT_T1
+   * - T2
+     - The typical sleep figures (tt 27 C: 0.0438 uA asleep, ratio 3.97) came from an older tree
+       with a three-unit tail and from a rail still 50 mV above its level at the end of a 40 us
+       window, where the pass device was off and the sink drew on the decap.
+     - serious
+     - ``sleep_current`` settles for 150 us and averages over the last 10 us, and prints
+       ``rail_drift_mv``, the largest move of VCELL from its final value in that window. The model
+       bench's transistor reference averages over a settled window too and fails when its rail
+       moves more than 1 mV.
+     - Row ``sleep_rail_drift`` (at most 1 mV) wherever ``sleep_current`` runs; ``make
+       sleep_typical`` at tt 27 and 100 C for the README table. RESULT_T2
+   * - T3
+     - The header's restore is slowest at ss 1.08 V 100 C, which no row ran. The wake bench there
+       read a restore of 8.27 ns and a margin of 1.73 ns to the edge that raises READY, against
+       the 2 ns of the own row.
+     - serious
+     - FIX_T3
+     - Row ``wake_restore_margin`` at every corner's own temperature (ss at 0 C) and
+       ``wake_restore_margin_hot`` at ss 100 C. RESULT_T3
+   * - T4
+     - The active power pattern wrote and read 0x5555 at every access, so DIN, the write bitlines
+       and DOUT never toggled between accesses.
+     - minor
+     - Writes alternate 0x5555 and 0xAAAA, reads alternate the same words, and each row's first
+       write lands on its inverse.
+     - ``active_power`` at tt; ``tests/test_pattern.py`` checks that every write and every read
+       toggles every bit. RESULT_T4
+   * - T5
+     - ``read_access`` printed ``read_errors`` and ``wake`` printed ``dout_errors``, and no row
+       judged either. The access on the edge that samples SLEEP=1 was never a write.
+     - minor
+     - Both are judged by rows. The first sleep of the wake and retention benches carries a write
+       of the checkerboard on that edge, into row 5 preloaded with its inverse, so every bit of
+       it must flip. Wake reads that row back after the first wake, and retention reads every row.
+     - Rows ``read_access_errors`` and ``wake_dout_errors`` (0) at every corner, and
+       ``retention_errors``. RESULT_T5
+   * - T6
+     - The README opened by crediting the 8T cell's sizing for hold for the low rail. Run side by
+       side on one falling rail with 256 mismatch cells of each, the kit's own 6T macro cell and
+       rs_bitcell had the same worst DRV within 11 mV at ss, tt and ff.
+     - minor
+     - The README claims only what the project's own runs show, the worst DRV and guard of the
+       drv bench. Lowering the worst DRV by sizing the storage pair is later work.
+     - README (opening and Results).
+   * - C1
+     - The plan stated the precharge's edges three ways. Released from the read's evaluation
+       signal, PCHB rises after the read word line and the read stack fights it. Restored at CLK
+       fall, PCHB falls with REN and the word line while the output latch is still open.
+     - serious
+     - One edge rule, which the AOI gives: PCHB rises from LEBI, four gates after CLK rises and
+       before CLKD opens the read word line, and falls from LEBI again, after CLKD falls, which is
+       after CLK has closed the word line and REN.
+     - Row ``precharge_read_order`` (at least 0.1 ns) on ``read_access`` at every corner, the
+       smaller of PCHB rise to the word line's rise and of the later of REN's and the word line's
+       fall to PCHB fall; ``tests/test_measure.py`` includes a return while the latch is open.
+       RESULT_C1
+   * - C2
+     - Moving RBL to the column's edge would put it beside the next column's RBL in mirrored
+       cells, where a read 1 beside a read 0 ends near 0.41 V at ss 1.08 V against a 0.57 to
+       0.64 V trip, inside the rails.
+     - serious
+     - RBL lies between two VSS tracks and is never beside another RBL or a write bitline. The
+       coupled bench reads row 0 (0x5555) and row 1 (0xAAAA), so every read 1 lies between read 0s.
+     - ``array_write_read`` prints ``read1_min_v``, the lowest read-1 bitline before REN falls,
+       beside ``sense_trip_v``. RESULT_C2
+   * - C3
+     - The coupled bench was costed at 5 to 8 CPU-min a run from an old CI figure.
+     - not a fault
+     - None. The bench runs one write and one read of each word, 21 ns.
+     - The CPU table in the README. RESULT_C3
+
+Not found to fail in the third review: the DRV bench, the HDR_OFF OR DIS interlock, the self-timed
+discharge, header leakage against the sink, the CLK-low latches and the retention read-back. The
+third review did not read the layout beyond the read and write bitlines.

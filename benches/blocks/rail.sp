@@ -18,6 +18,7 @@ Cell rail through sleep entry, discharge, regulation and wake
 .csparam vdd={vdd}
 .csparam t_retain={t_retain}
 .csparam t_wake={t_wake}
+.csparam t_stop={t_stop}
 
 * supplies
 VDDR vddr 0 {vdd}
@@ -91,7 +92,7 @@ XARRAY 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 
 .control
 set num_threads=1
-save v(vcell) v(hdr_off) v(dis) v(reg_en)
+save v(vcell) v(hdr_off) v(dis) v(reg_en) i(vddr)
 save v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr0c1.q) v(xarray.xr0c1.qb)
 save v(xarray.xr15c0.q) v(xarray.xr15c0.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb)
 run
@@ -122,8 +123,12 @@ let overshoot_mv = (rail_rebound_v - rail_end_v)*1000
 * wake, from HDR_OFF falling to the rail within 30 mV of VDDR, where READY may rise
 let restored_v = vdd - 0.03
 let header_on_v = vdd/2
-meas tran t_restored when v(vcell)=$&restored_v rise=1 td=$&t_wake
-meas tran t_header_on when v(hdr_off)=$&header_on_v fall=1 td=$&t_wake
-let restore_ns = (t_restored - t_header_on)*1e9
-print settle_us level_error_mv overshoot_mv restore_ns margin_mv
+* Taken as one trigger and target, because two absolute times near 250 us keep only 0.1 ns.
+meas tran restore_time trig v(hdr_off) val=$&header_on_v fall=1 td=$&t_wake targ v(vcell) val=$&restored_v rise=1 td=$&t_wake
+let restore_ns = restore_time*1e9
+
+* in-rush, peak current drawn from VDDR in the restore
+meas tran vddr_peak min i(vddr) from=$&t_wake to=$&t_stop
+let inrush_ma = -vddr_peak*1000
+print settle_us level_error_mv overshoot_mv restore_ns inrush_ma margin_mv
 .endc

@@ -7,10 +7,10 @@ XOP2 NOR DIS     OM   VDDR sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 XON1 NOR HDR_OFF VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XON2 NOR DIS     VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XGP  HG  NOR     VDDR VDDR sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XGN  HG  NOR     VSS  VSS  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.1 pF of header gate falls in about 0.3 ns at ss 0 C
+XGN  HG  NOR     VSS  VSS  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 0.12 pF of header gate falls to half supply in about 0.32 ns at ss 0 and 100 C
 
 * header
-XHDR VCELL HG VDDR VDDR sg13_lv_pmos w=40u l=0.3u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ restores the rail to VDDR - 30 mV within 8 ns of turning on at ss 1.08 V 0 C
+XHDR VCELL HG VDDR VDDR sg13_lv_pmos w=48u l=0.3u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ sized at ss 1.08 V 100 C, where the restore is slowest: VDDR - 30 mV 6.7 ns after HDR_OFF falls
 
 * discharge timer
 * The switch must not stay on while a stopped clock holds DIS high, because the clamp is no floor

@@ -375,9 +375,10 @@ where it departs from the plan or from a stretch goal, or where a finding is sti
   write and couples to its own write bitline, so on the coupled extraction it reached 1.83 V at
   ff 1.32 V 100 C, 0.51 V over VDD, which forward-biases the precharge device's drain junction.
   No bench in the run above simulates the coupled array through a write, because the macro benches
-  take the coupling to VSS. The rail restore margin before READY was 1.73 ns at ss 1.08 V 100 C,
-  against the project's own 2 ns, in a wake run outside CI (READY at 19.99 ns and the first read
-  correct). The active power row writes and reads words that do not toggle every bitline, and the
+  take the coupling to VSS. The rail restore margin before READY was 1.73 ns at ss 1.08 V 100 C
+  with the header of the run above, against the project's own 2 ns, in a wake run outside CI. The
+  header is now 48 um, and the same run reads 2.96 ns (design notes), which no CI run has repeated
+  yet. The active power row writes and reads words that do not toggle every bitline, and the
   read error counts of read_access and wake are printed (0 in the run above) but not judged by a
   row of their own.
 - The model's access time, access energy, periphery leakage and DRV bound are typical values from

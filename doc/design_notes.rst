@@ -605,3 +605,54 @@ A regulator slip that lowered the sleep current
    (not looked into further). The planted fault types the
    bias diode itself at 20 um, which raises every mirror's current, and the same run read a ratio
    of 0.56.
+
+Rail restore at 100 C
+---------------------
+
+Restore margin short at ss 100 C
+   The row wake_restore_margin ran ss at 0 C alone, where the 40 um header left 2.82 ns between the
+   restored rail and the edge that raises READY. A wake run at ss 1.08 V 100 C (``signoff sim
+   signoff/rsram.toml wake --corner ss --at temp=100`` on an earlier tree) read a restore of 8.27 ns
+   and a margin of 1.73 ns against 2 ns, with READY at 19.99 ns and the first read correct. The
+   header is weakest at ss 100 C, and no corner of the specification runs it there. Of the
+   crossings in doc/corners.rst, only ss_hot restores more slowly than ss 0 C in the rail block
+   bench (7.6 against 6.6 ns, ff_low_hot 5.0 ns), so the own row wake_restore_margin_hot runs the
+   wake bench once more, at ss 100 C.
+
+   The header is now 48 um (12 fingers of 4 um) at L = 0.3 um. The rail block bench now takes the
+   restore as one trigger and target, because two absolute times near 250 us kept only 0.1 ns, and
+   it prints the peak VDDR current in the restore (in-rush):
+
+   ========= ============== ============== ============== ==============
+   Crossing  Restore, 40 um Restore, 48 um In-rush, 40 um In-rush, 48 um
+   ========= ============== ============== ============== ==============
+   ss_cold   6.77 ns        5.78 ns        2.05 mA        2.44 mA
+   ss_hot    7.78 ns        6.67 ns        1.82 mA        2.17 mA
+   ff_cold   3.88 ns        3.33 ns        4.60 mA        5.45 mA
+   ========= ============== ============== ============== ==============
+
+   Each line is ``signoff sim benches/crossings.toml rail --corner X --at temp=T --samples 0``, with T
+   the crossing's temperature. The in-rush grows by 1.19 at most, within the width ratio of 1.2. The
+   2 um gate pull-down stays, because the header gate still reaches half supply 0.32 ns after HDR_OFF
+   at ss 0 and 100 C, against 0.31 ns with 40 um (the run folder's deck in ngspice, with
+   v(xrail.hg) saved). In the whole macro:
+
+   ========= ============ ====================== ========= ==========
+   Corner    Restore (ns) Margin to READY's edge Wake (ns) First read
+   ========= ============ ====================== ========= ==========
+   ss 0 C    6.12         3.88                   19.99     0 errors
+   ss 100 C  7.04         2.96                   19.99     0 errors
+   ========= ============ ====================== ========= ==========
+
+   The ss 0 C line is ``signoff sim signoff/rsram.toml wake --corner ss`` and the ss 100 C line the
+   same with ``--at temp=100``. Note that ``--corner ss`` alone now starts the 100 C run too, because
+   the new row adds it. The other corners of the row were not rerun.
+
+   The wider header leaks more into the rail in sleep, and the regulator's pass device carries that
+   much less. The header bench (``signoff sim signoff/rsram.toml header --corner ff,sf --at temp=100
+   --at vdd=1.32``) reads 34.1 nA against 28.4 nA at ff 1.32 V 100 C, a ratio of 0.134 to the array's
+   235 nA plus the 20 nA sink, and 17.9 nA against 14.9 nA at sf, where the ratio rises from 0.47 to
+   0.56. The lowest pass current of the stability bench falls from 19.5 to 19.0 nA (ss 100 C, all
+   corners at 0 and 100 C). The sleep bench at ff (``signoff sim signoff/rsram.toml sleep_current
+   --corner ff``) reads a ratio of 0.344 and 0.422 uA, the figures of the README's CI run, with the rail at 0.4358 V and a drift
+   of -0.0001 mV over the last 10 us.

@@ -79,7 +79,9 @@ XARRAY 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .ic v(xarray.xr15c0.q)={vdd} v(xarray.xr15c1.q)=0 v(xarray.xr15c2.q)={vdd} v(xarray.xr15c3.q)=0 v(xarray.xr15c4.q)={vdd} v(xarray.xr15c5.q)=0 v(xarray.xr15c6.q)={vdd} v(xarray.xr15c7.q)=0
 + v(xarray.xr15c8.q)={vdd} v(xarray.xr15c9.q)=0 v(xarray.xr15c10.q)={vdd} v(xarray.xr15c11.q)=0 v(xarray.xr15c12.q)={vdd} v(xarray.xr15c13.q)=0 v(xarray.xr15c14.q)={vdd} v(xarray.xr15c15.q)=0
 
-.option method=gear reltol=1e-4
+* With SPARSE the operating point at ff 1.32 V 100 C hung in gmin stepping once the header grew
+* to 48 um, and KLU finds it in seconds.
+.option klu method=gear reltol=1e-4
 * a storage node holds under 1 fC, so the step is kept short in the hold
 .tran 1n {t_stop} 0 100n
 

@@ -266,6 +266,16 @@ Timestep too small after the first edge at ss 1.32 V
    on the VDDR source. Data pins now follow the pattern only in benches that write, and stay low
    elsewhere. Both runs then held every cell.
 
+Timestep too small again once retention wrote
+   Once the retention bench carried a write on the sleep edge, its data pins followed the pattern
+   again, so with the inverse pattern every DIN was high through the operating point. The run at
+   ss 1.32 V (``.ci/run`` of commit f9485b6) stopped 0.46 ns after the first edge with "timestep
+   too small" on the VDDR source, as above. With DIN at 0 V through the operating point alone, the
+   same run (``signoff sim signoff/rsram.toml retention --corner ss --at vdd=1.32 --at
+   pattern=1``) stopped 0.39 ns after the third edge instead, on the VDD source, with every DIN
+   high again after the write. DIN now carries its data level only from the hold time before a
+   write to the hold time after it, and is parked at 0 V otherwise, in every bench.
+
 Slow runs at ss 1.32 V
    The retention runs at ss and sf 1.32 V take 780 to 830 CPU s against 375 to 430 s at 1.08 V
    (``.ci/run`` of commit 3138704), with the same number of accepted time points. Newton needs about eight iterations a point there, against
@@ -686,3 +696,10 @@ Restore margin short at ss 100 C
    corners at 0 and 100 C). The sleep bench at ff (``signoff sim signoff/rsram.toml sleep_current
    --corner ff``) reads a ratio of 0.344 and 0.422 uA, the figures of the README's CI run, with the rail at 0.4358 V and a drift
    of -0.0001 mV over the last 10 us.
+
+Discharge bench hung at its operating point
+   With the 48 um header, the discharge bench at ff 1.32 V 100 C (``.ci/run`` of commit f9485b6)
+   stayed in dynamic gmin stepping for more than 14 CPU minutes, where it had taken 30 s in all.
+   The same deck with the 40 um header, or with KLU in place of SPARSE, found the operating point
+   at once, and with KLU it read 1.70 mV below the level against 1.84 mV for the 40 um header. The
+   deck now uses KLU, as the macro decks do.

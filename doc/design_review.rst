@@ -186,13 +186,14 @@ named here prints the figure at every corner that its row runs.
        ``drv.py`` fails when that file or its level is missing or unreadable.
      - ``tests/test_drv.py``
    * - R7
-     - At tt 27 C the sleep current is about four times the idle array current, since 60 nA of
-       regulator bias outweighs 11 nA of array leakage. The row is specified at ff 100 C.
+     - At tt 27 C the sleep current is several times the idle array current, since the regulator's
+       bias outweighs the array's leakage there. The row is specified at ff 100 C.
      - product
      - None in this revision. The ratio is published at tt 27 and 100 C beside the row. A bias that
        tracks leakage would need its own review.
-     - ``make sleep_typical`` runs ``sleep_current`` at tt, 27 and 100 C; the README gives the
-       ratios.
+     - ``make sleep_typical`` runs ``sleep_current`` at tt, 27 and 100 C, settled (T2). On the
+       tree of commit f9485b6 it read 0.0997 uA asleep against 0.0117 uA awake at 27 C (ratio
+       8.49) and 0.156 uA against 0.184 uA at 100 C (0.845); the README gives the table.
    * - A1
      - About 1,300 clock cycles at 25 CPU-s each do not fit in an hour on eight cores, and the runs
        were already packed at 93%.
@@ -264,7 +265,9 @@ T1 with only the specification and the plan (C rows).
        neighbour, so RBL couples 1.8 fF to WBLB and 7.7 fF to its shield.
      - ``array_write_read`` in ``signoff/rs_array.toml``, on the coupled extraction at tt, ss and
        ff: rows ``bitline_overshoot`` and ``bitline_undershoot`` (at most 100 mV) and
-       ``write_read_errors`` (0). RESULT_T1
+       ``write_read_errors`` (0). In the
+       ``.ci/run`` of commit f9485b6: at most 27.8 mV over VDD and 55.0 mV under VSS (both ff),
+       and 0 errors at every corner.
    * - T2
      - The typical sleep figures (tt 27 C: 0.0438 uA asleep, ratio 3.97) came from an older tree
        with a three-unit tail and from a rail still 50 mV above its level at the end of a 40 us
@@ -281,7 +284,11 @@ T1 with only the specification and the plan (C rows).
        read a restore of 8.27 ns and a margin of 1.73 ns to the edge that raises READY, against
        the 2 ns of the own row.
      - serious
-     - FIX_T3
+     - The header is 48 um (12 fingers of 4 um) at L = 0.3 um instead of 40 um. Of the crossings
+       of the corners, the rail block bench restores slowest at ss 1.08 V 100 C (7.8 ns with
+       40 um, 6.7 ns with 48 um), so that is the one temperature added to the row. The in-rush
+       grows 1.19 times, and the header's leakage in sleep stays under 0.14 of the array's plus
+       the sink's at ff 1.32 V 100 C.
      - Row ``wake_restore_margin`` at every corner's own temperature (ss at 0 C) and
        ``wake_restore_margin_hot`` at ss 100 C. RESULT_T3
    * - T4
@@ -329,12 +336,15 @@ T1 with only the specification and the plan (C rows).
      - RBL lies between two VSS tracks and is never beside another RBL or a write bitline. The
        coupled bench reads row 0 (0x5555) and row 1 (0xAAAA), so every read 1 lies between read 0s.
      - ``array_write_read`` prints ``read1_min_v``, the lowest read-1 bitline before REN falls,
-       beside ``sense_trip_v``. RESULT_C2
+       beside ``sense_trip_v``. In the
+       ``.ci/run`` of commit f9485b6 the lowest read-1 bitline was 1.083 V against a trip of
+       0.567 V at ss, 1.203 V against 0.661 V at tt and 1.322 V against 0.765 V at ff.
    * - C3
      - The coupled bench was costed at 5 to 8 CPU-min a run from an old CI figure.
      - not a fault
      - None. The bench runs one write and one read of each word, 21 ns.
-     - The CPU table in the README. RESULT_C3
+     - The CPU table in the README. In the ``.ci/run`` of commit f9485b6
+       ``array_write_read`` took 114 s (ff), 129 s (tt) and 296 s (ss) of CPU.
 
 Not found to fail in the third review: the DRV bench, the HDR_OFF OR DIS interlock, the self-timed
 discharge, header leakage against the sink, the CLK-low latches and the retention read-back. The

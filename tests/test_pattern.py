@@ -158,9 +158,9 @@ class Function(unittest.TestCase):
     def test_din_levels_are_the_pattern_expressions(self):
         for bit in range(16):
             _, levels = pwl_words(self.text, f"DIN{bit}")
-            self.assertLessEqual(set(levels), DATA_LEVELS)
-            self.assertEqual(levels[0], "{vin*pattern}")
-        self.assertEqual(set(pwl_words(self.text, "DIN0")[1]), DATA_LEVELS)
+            self.assertLessEqual(set(levels), DATA_LEVELS | {"0"})
+            self.assertEqual(levels[:2], ["0", "0"])
+        self.assertLessEqual(DATA_LEVELS, set(pwl_words(self.text, "DIN0")[1]))
         for pin in ("CLK", "RSTN", "SLEEP", "CE", "WE", "A0"):
             self.assertLessEqual(set(pwl_words(self.text, pin)[1]), {"{vin}", "0"}, pin)
 
@@ -403,6 +403,35 @@ class Wake(unittest.TestCase):
             self.assertTrue(read.reads)
             self.assertEqual(read.addr, cycles[index].addr)
             self.assertEqual(samples[round((read.edge + PERIOD) / PERIOD)], pattern.checkerboard(read.addr))
+
+
+class ParkedData(unittest.TestCase):
+    def test_din_at_zero_volts_outside_writes_in_both_patterns(self):
+        for build in (pattern.function, pattern.retention, pattern.wake, pattern.active_power):
+            schedule = build()
+            text = pattern.netlist(schedule)
+            cycles = schedule.timed()
+            for held in (0, 1):
+                for bit in (0, 7, 15):
+                    points = pwl_points(text, f"DIN{bit}", held)
+                    with self.subTest(build.__name__, held=held, bit=bit):
+                        self.assertEqual(points[0], (0.0, 0))
+                        for cycle in cycles:
+                            level = level_at(points, cycle.edge)
+                            if cycle.ce and cycle.we:
+                                self.assertEqual(level, ((cycle.din >> bit) & 1) ^ held)
+                            else:
+                                self.assertEqual(level, 0)
+
+    def test_parked_level_between_data_levels(self):
+        self.assertEqual(pattern.pwl([(0.0, None), (1e-9, 1), (3e-9, None)], "H", "L"),
+                         "0 0 9.25e-10 0 1.075e-09 H 2.925e-09 H 3.075e-09 0")
+        self.assertEqual(pattern.pwl([(0.0, 1), (2e-9, 0)]), "0 {vin} 1.925e-09 {vin} 2.075e-09 0")
+
+    def test_read_only_schedule_keeps_din_parked(self):
+        text = pattern.netlist(pattern.read_access())
+        for bit in range(16):
+            self.assertEqual(pwl_words(text, f"DIN{bit}")[1], ["0"])
 
 
 class SleepEdgeWrite(unittest.TestCase):

@@ -133,23 +133,29 @@ grid of all 256 cells), 435.4 mV in wake and 434.8 mV in sleep_current (both ff)
 ### Where sleep pays
 
 The sleep row is specified at ff 100 C, where the array leaks most. At the typical corner the
-regulator's own current (IBIAS, the 6 x IBIAS tail and the 2 x IBIAS rail sink, about 0.1 uA in
+regulator's own current (IBIAS, the 6 x IBIAS tail and the 2 x IBIAS rail sink, about 0.09 uA in
 all) weighs far more against a small array leakage, so at 27 C sleep costs more than staying awake
-and at 100 C it saves little. The typical figures come from the model bench, whose transistor
-reference is settled (the rail moved less than 0.001 mV over the last 10 us).
+and at 100 C it saves little. The sleep bench settles for 150 us and averages over the last 10 us,
+and the row `sleep_rail_drift` fails a run whose rail moves more than 1 mV in that window. The tt
+figures come from `make sleep_typical` (`signoff sim` of the sleep bench at tt 27 and 100 C, on the
+tree of commit f9485b6, periphery schematics with the extracted array), and the ff figures from the
+sign-off run above. The model bench's settled transistor reference gives the same sleep current
+within 1% (Model).
 
-| Corner | Array awake at 1.2 V | Array and regulator asleep | Sleep ratio | Source |
-|---|---|---|---|---|
-| tt 27 C | 0.0095 uA | 0.0998 uA (transistors 0.0997 uA) | 10.5 | model bench, `.ci/run` of commit d57a33d |
-| tt 100 C | 0.168 uA | 0.156 uA (transistors 0.155 uA) | 0.93 | model bench, `.ci/run` of commit d57a33d |
-| ff 100 C, 1.32 V | 1.23 uA | 0.422 uA | 0.344 | sleep_current, `.ci/run` of commit d57a33d |
+| Corner | Macro's VDDR current awake at 1.2 V | Array and regulator asleep | Rail drift over the window | Sleep ratio | Source |
+|---|---|---|---|---|---|
+| tt 27 C | 0.0117 uA | 0.0997 uA | 0.00003 mV | 8.49 | sleep_current, `make sleep_typical` on f9485b6 |
+| tt 100 C | 0.184 uA | 0.156 uA | 0.00002 mV | 0.845 | sleep_current, `make sleep_typical` on f9485b6 |
+| ff 100 C, 1.32 V | FF_AWAKE uA | FF_SLEEP uA | FF_DRIFT mV | FF_RATIO | sleep_current, `.ci/run` of commit f9485b6 |
 
-The model bench takes the awake current from the extracted array alone, and the sleep bench from
-the macro's whole VDDR current awake. At tt 100 C one sleep and wake costs 9.5 pJ and sleep saves
-12 nA, so sleep pays only after 691 us (stretch row break_even, 100 us). A bias that tracks the
-array's leakage would move the break-even point, and would need its own review. The sleep bench
-itself (`make sleep_typical`) still settles for only 40 us, which is not enough at tt 27 C, so its
-typical figures are not quoted here.
+In sleep the periphery on VDD leaks beside these currents, 0.027 uA at tt 27 C, 0.39 uA at tt
+100 C and FF_VDD uA at ff 1.32 V 100 C. The sleep row leaves it out, because the specification's
+ratio counts the array and the regulator only. The model bench takes the awake current from the
+extracted array alone, and the sleep bench from the macro's whole VDDR current awake. At tt 100 C
+one sleep and wake costs BE_ENERGY pJ and sleep saves BE_SAVED nA, so sleep pays only after BE_US us
+(stretch row break_even, 100 us). A bias that tracks the array's leakage would move the break-even
+point, and would need its own review. `make sleep_typical` ends with an error from `signoff sim`,
+because it judges the sleep_ratio row at tt too, where the specification does not set it.
 
 ### Trim levels
 

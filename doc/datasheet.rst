@@ -10,9 +10,10 @@ while the rail moves and raises READY once it is restored.
 
 Every figure in this datasheet names the run that made it and says whether it comes from the
 schematic, the extracted array or the model. Unless a figure says otherwise, it was printed by
-``signoff run`` in the whole ``.ci/run`` of commit d57a33d on a clean clone (2026-12-25). In
-that run the bitcell array is Magic's extraction of the drawn layout, with its coupling capacitors
-taken to VSS, and the other blocks are schematics with junction areas and estimated wire loads.
+``signoff run`` in the whole ``.ci/run`` of commit 427ca7b on a clean clone (2026-12-25). In
+that run the bitcell array of the macro benches is Magic's extraction of the drawn layout, with its
+coupling capacitors taken to VSS, and the array's own benches keep the coupling. The other blocks
+are schematics with junction areas and estimated wire loads.
 
 Main figures
 ------------
@@ -34,11 +35,11 @@ Main figures
      - extracted array, other blocks schematic
    * - Hold within 20 mV of the level before wake
      - at least 1 us
-     - 35.5 us (ss 1.32 V)
+     - 35.43 us (ss 1.32 V)
      - extracted array, other blocks schematic
    * - DRV guard, regulated level less the worst cell DRV (32 mismatch samples)
      - at least 100 mV
-     - 207.4 mV (ff 100 C)
+     - 207.5 mV (ff 100 C)
      - schematic 16-cell column, extracted array on the rail
    * - Wake, SLEEP release to READY
      - at most 30 ns
@@ -50,23 +51,27 @@ Main figures
      - extracted array, other blocks schematic
    * - Read access, clock rise to DOUT, ss 1.08 V
      - at most 6 ns
-     - 2.53 ns (0 C)
+     - 2.71 ns (0 C)
      - extracted array, other blocks schematic
    * - Read bitline fall from the read word line, at half supply
      - at most 1.0 ns
-     - 0.401 ns (ss 100 C)
+     - 0.582 ns (ss 100 C)
+     - drawn array, extracted with its coupling
+   * - Read and write bitlines beyond the rails, alternating words written and read back
+     - at most 100 mV (own rows)
+     - 27.8 mV over VDD, 55.0 mV under VSS (ff)
      - drawn array, extracted with its coupling
    * - Sleep current over the array's leakage at 1.2 V, ff 1.32 V 100 C
      - at most 0.5
      - 0.344
      - extracted array, other blocks schematic
-   * - Active power, alternating reads and writes at 100 MHz, tt
+   * - Active power, reads and writes of alternating words at 100 MHz, tt
      - at most 500 uW
-     - 246.9 uW
+     - 247.9 uW
      - extracted array, other blocks schematic
    * - Regulator phase margin at the array's sleep load
      - at least 45 deg
-     - 71.5 deg (ff 100 C)
+     - 72.4 deg (ff 100 C)
      - extracted array, rail and regulator schematic
    * - Model standby current against the transistors, tt
      - at most 15 %
@@ -78,7 +83,7 @@ Main figures
      - extracted array, other blocks schematic
    * - Break-even sleep time, tt 100 C (stretch)
      - at most 100 us
-     - 691 us, not met
+     - 700 us, not met
      - model
 
 Pins
@@ -150,13 +155,16 @@ Timing
      - 0.3 ns
      - every bench changes inputs right after it
    * - Read access, clock rise to DOUT
-     - at most 6 ns, 2.53 ns at ss 1.08 V 0 C
+     - at most 6 ns, 2.71 ns at ss 1.08 V 0 C
+     - read_access
+   * - Precharge released before the read word line opens, and restored after it and REN close
+     - at least 0.1 ns each (own row), 0.481 ns at ff
      - read_access
    * - Wake, SLEEP release to READY
      - at most 30 ns, 19.99 ns at ss
      - wake
    * - VCELL restored before the edge that raises READY
-     - at least 2 ns (own row), 2.82 ns at ss
+     - at least 2 ns (own rows), 3.88 ns at ss 0 C, 2.96 ns at ss 100 C
      - wake
    * - Sleep entry, SLEEP sampled to RETAIN
      - 6 clock cycles
@@ -164,6 +172,8 @@ Timing
 
 Accesses are single-cycle. The address, CE and WE are latched while CLK is low. A write takes DIN
 at the rising edge, and a read drives DOUT within the access time and holds it until the next read.
+The read bitlines are precharged to VDD except from the rising edge to the fall of the internal
+delayed clock in a read, and in sleep, so they are held through writes and idle cycles.
 
 Sleep and wake
 ~~~~~~~~~~~~~~
@@ -203,7 +213,7 @@ all against the 30 ns limit.
 
 .. figure:: plot_sleep_timing.png
 
-   Sleep entry and wake at tt 1.2 V 27 C, from the wake bench (CI of d57a33d, extracted array).
+   Sleep entry and wake at tt 1.2 V 27 C, from the wake bench (CI of 427ca7b, extracted array).
 
 The discharge lands the rail above its level at every corner, and the regulator's 20 nA sink takes
 it the rest of the way down, so the rail approaches its level from above and never undershoots.
@@ -211,7 +221,7 @@ it the rest of the way down, so the rail approaches its level from above and nev
 .. figure:: plot_sleep_rail.png
 
    VCELL through sleep entry, hold and wake at ss 1.08 V 0 C and ff 1.32 V 100 C, from the wake
-   bench (CI of d57a33d, extracted array).
+   bench (CI of 427ca7b, extracted array).
 
 Retention
 ---------
@@ -235,15 +245,15 @@ the tree of commit f4e4f24).
 .. figure:: plot_drv.png
 
    Worst DRV of each drv sample beside the regulated level of the same sample, at ss and ff, 0 and
-   100 C (CI of d57a33d, extracted array with a schematic 16-cell column).
+   100 C (CI of 427ca7b, extracted array with a schematic 16-cell column).
 
 The regulator is a five-transistor OTA driving a PMOS pass device into 10 pF of MIM decap. Its
-phase margin at the array's sleep load is at least 71.5 degrees at every corner, 0 and 100 C, with
-the lowest at ff 100 C (CI of d57a33d).
+phase margin at the array's sleep load is at least 72.4 degrees at every corner, 0 and 100 C, with
+the lowest at ff 100 C (CI of 427ca7b).
 
 .. figure:: plot_loop_gain.png
 
-   Loop gain of the regulator at ff 1.32 V 100 C, at the array's sleep load (CI of d57a33d, extracted
+   Loop gain of the regulator at ff 1.32 V 100 C, at the array's sleep load (CI of 427ca7b, extracted
    array).
 
 When sleep pays
@@ -251,46 +261,51 @@ When sleep pays
 
 The sleep row is specified at ff 1.32 V 100 C, where the array leaks most and sleep saves about
 two thirds of its current. At the typical corner the regulator's own current (IBIAS, a 6 x IBIAS
-tail and the 2 x IBIAS rail sink, about 0.1 uA) weighs far more against a small array leakage, so
-sleep costs more than it saves at 27 C and saves little at 100 C.
+tail and the 2 x IBIAS rail sink, about 0.09 uA) weighs far more against a small array leakage, so
+sleep costs more than it saves at 27 C and saves little at 100 C. The sleep bench averages over the
+last 10 us of a 150 us settle, in which the rail moved less than 0.001 mV in every run below.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Array awake at 1.2 V
+     - Macro's VDDR current awake at 1.2 V
      - Array and regulator asleep
      - Sleep ratio
      - Source
    * - tt 1.2 V 27 C
-     - 0.0095 uA
-     - 0.0998 uA (transistor reference 0.0997 uA)
-     - 10.5
-     - model bench, CI of d57a33d
+     - 0.0117 uA
+     - 0.0997 uA
+     - 8.49
+     - sleep_current, ``make sleep_typical`` on f9485b6, extracted array
    * - tt 1.2 V 100 C
-     - 0.168 uA
-     - 0.156 uA (transistor reference 0.155 uA)
-     - 0.93
-     - model bench, CI of d57a33d
+     - 0.184 uA
+     - 0.156 uA
+     - 0.845
+     - sleep_current, ``make sleep_typical`` on f9485b6, extracted array
    * - ff 1.32 V 100 C
      - 1.23 uA
      - 0.422 uA
      - 0.344
-     - sleep_current, CI of d57a33d, extracted array
+     - sleep_current, CI of 427ca7b, extracted array
 
-The model bench takes the awake current from the extracted array alone at 1.2 V, and the sleep bench
-from the whole macro's VDDR current awake, which also holds the header's and the regulator's
-leakage. Both count IBIAS in the asleep current.
+The periphery's VDD leakage in sleep is left out of these currents, as the specification's ratio
+counts the array and the regulator only. It is 0.027 uA at tt 27 C, 0.39 uA at tt 100 C and
+2.43 uA at ff 1.32 V 100 C. The model bench's transistor reference, a shorter run of the extracted
+array, the rail and the regulator alone, gives 0.0997 uA and 0.156 uA asleep at tt 27 and 100 C
+(CI of 427ca7b). It takes the awake current from the extracted array alone, 0.0095 uA and 0.168 uA,
+where the sleep bench takes the whole macro's VDDR current, which also holds the header's and the
+regulator's leakage.
 
 The break-even time is the sleep that repays the energy of one sleep and wake (the decap's charge
 dropped to the level and restored, about 9 pJ) from the difference between the awake and asleep
-currents. At tt 100 C it is 691 us, against the stretch goal of 100 us, which the macro does
+currents. At tt 100 C it is 700 us, against the stretch goal of 100 us, which the macro does
 not meet. A bias current that tracked the array's leakage would bring it down, and would need its
 own review.
 
 .. figure:: plot_sleep_model.png
 
-   Sleep ratio and break-even time at tt from the model (CI of d57a33d).
+   Sleep ratio and break-even time at tt from the model (CI of 427ca7b).
 
 Electrical characteristics
 --------------------------
@@ -350,9 +365,12 @@ Layout
 ------
 
 The bitcell array is drawn in plain shapes on the kit's layers. The cell is 3.885 um by 2.57 um, and
-the 16 x 16 array covers 64.54 um by 41.72 um. In the CI of d57a33d, ``signoff run
-signoff/rs_array.toml`` found no error of the kit's DRC deck in the cell or the array, and LVS
-matched both. The periphery, the regulator and the rail are schematics and are not drawn.
+the 16 x 16 array covers 64.54 um by 41.72 um. Bitlines run on Metal3, and each read bitline lies
+between two VSS tracks, a shield on the side of its column's WBLB and a track on the edge shared with
+the mirrored neighbour, so that no write bitline or other read bitline is beside it. In Magic's
+extraction a read bitline carries 22.6 fF, of which 17.8 fF goes to VSS, 1.8 fF to its own WBLB
+and none to its own WBL. In the CI of 427ca7b, ``signoff run signoff/rs_array.toml`` found no
+error of the kit's DRC deck in the cell or the array, and LVS matched both. The periphery, the regulator and the rail are schematics and are not drawn.
 
 .. figure:: rs_array.png
 
@@ -366,21 +384,11 @@ where it departs from the plan or from a stretch goal, or where a finding is sti
 
 - The trim step grows with temperature, from 19.6 mV at ss 0 C to 27.1 mV at fs 100 C, against
   25 mV within 3 mV. The measured levels are published instead (Retention).
-- The break-even sleep time at tt 100 C is 691 us, against the stretch goal of 100 us. The
+- The break-even sleep time at tt 100 C is 700 us, against the stretch goal of 100 us. The
   regulator's own current sets it (When sleep pays).
 - In sleep the periphery on VDD still leaks, about 2.4 uA at ff 1.32 V 100 C against the plan's
   0.3 uA. The sleep row counts the array and the regulator (VDDR and IBIAS), as the specification
   defines it, and the periphery stays powered outside it.
-- Findings of the third design review that are still open. A read bitline floats through every
-  write and couples to its own write bitline, so on the coupled extraction it reached 1.83 V at
-  ff 1.32 V 100 C, 0.51 V over VDD, which forward-biases the precharge device's drain junction.
-  No bench in the run above simulates the coupled array through a write, because the macro benches
-  take the coupling to VSS. The rail restore margin before READY was 1.73 ns at ss 1.08 V 100 C
-  with the header of the run above, against the project's own 2 ns, in a wake run outside CI. The
-  header is now 48 um, and the same run reads 2.96 ns (design notes), which no CI run has repeated
-  yet. The active power row writes and reads words that do not toggle every bitline, and the
-  read error counts of read_access and wake are printed (0 in the run above) but not judged by a
-  row of their own.
 - The model's access time, access energy, periphery leakage and DRV bound are typical values from
   the macro benches, and the model bench does not rerun them.
 - The sequencer's flow extracts its wires with the flow's nominal rules, so the 5% derate is the

@@ -266,7 +266,7 @@ T1 with only the specification and the plan (C rows).
      - ``array_write_read`` in ``signoff/rs_array.toml``, on the coupled extraction at tt, ss and
        ff: rows ``bitline_overshoot`` and ``bitline_undershoot`` (at most 100 mV) and
        ``write_read_errors`` (0). In the
-       ``.ci/run`` of commit f9485b6: at most 27.8 mV over VDD and 55.0 mV under VSS (both ff),
+       ``.ci/run`` of commit 427ca7b: at most 27.8 mV over VDD and 55.0 mV under VSS (both ff),
        and 0 errors at every corner.
    * - T2
      - The typical sleep figures (tt 27 C: 0.0438 uA asleep, ratio 3.97) came from an older tree
@@ -278,7 +278,9 @@ T1 with only the specification and the plan (C rows).
        bench's transistor reference averages over a settled window too and fails when its rail
        moves more than 1 mV.
      - Row ``sleep_rail_drift`` (at most 1 mV) wherever ``sleep_current`` runs; ``make
-       sleep_typical`` at tt 27 and 100 C for the README table. RESULT_T2
+       sleep_typical`` at tt 27 and 100 C for the README table. ``make sleep_typical`` on the
+       tree of commit f9485b6 read a drift of 0.00003 mV at 27 C and 0.00002 mV at 100 C, and the
+       ``.ci/run`` of commit 427ca7b 0.0001 mV at ff 1.32 V 100 C.
    * - T3
      - The header's restore is slowest at ss 1.08 V 100 C, which no row ran. The wake bench there
        read a restore of 8.27 ns and a margin of 1.73 ns to the edge that raises READY, against
@@ -290,7 +292,8 @@ T1 with only the specification and the plan (C rows).
        grows 1.19 times, and the header's leakage in sleep stays under 0.14 of the array's plus
        the sink's at ff 1.32 V 100 C.
      - Row ``wake_restore_margin`` at every corner's own temperature (ss at 0 C) and
-       ``wake_restore_margin_hot`` at ss 100 C. RESULT_T3
+       ``wake_restore_margin_hot`` at ss 100 C. In the ``.ci/run`` of
+       commit 427ca7b: 3.88 ns at ss 0 C and 2.96 ns at ss 100 C, with READY at 19.99 ns at worst.
    * - T4
      - The active power pattern wrote and read 0x5555 at every access, so DIN, the write bitlines
        and DOUT never toggled between accesses.
@@ -298,7 +301,8 @@ T1 with only the specification and the plan (C rows).
      - Writes alternate 0x5555 and 0xAAAA, reads alternate the same words, and each row's first
        write lands on its inverse.
      - ``active_power`` at tt; ``tests/test_pattern.py`` checks that every write and every read
-       toggles every bit. RESULT_T4
+       toggles every bit. In the ``.ci/run`` of commit 427ca7b:
+       247.9 uW.
    * - T5
      - ``read_access`` printed ``read_errors`` and ``wake`` printed ``dout_errors``, and no row
        judged either. The access on the edge that samples SLEEP=1 was never a write.
@@ -307,7 +311,8 @@ T1 with only the specification and the plan (C rows).
        of the checkerboard on that edge, into row 5 preloaded with its inverse, so every bit of
        it must flip. Wake reads that row back after the first wake, and retention reads every row.
      - Rows ``read_access_errors`` and ``wake_dout_errors`` (0) at every corner, and
-       ``retention_errors``. RESULT_T5
+       ``retention_errors``. In the ``.ci/run`` of commit
+       427ca7b: 0 wrong bits in every run of both benches, and 0 bits in retention.
    * - T6
      - The README opened by crediting the 8T cell's sizing for hold for the low rail. Run side by
        side on one falling rail with 256 mismatch cells of each, the kit's own 6T macro cell and
@@ -327,7 +332,8 @@ T1 with only the specification and the plan (C rows).
      - Row ``precharge_read_order`` (at least 0.1 ns) on ``read_access`` at every corner, the
        smaller of PCHB rise to the word line's rise and of the later of REN's and the word line's
        fall to PCHB fall; ``tests/test_measure.py`` includes a return while the latch is open.
-       RESULT_C1
+       In the ``.ci/run`` of commit 427ca7b the smaller interval was 0.481 ns at ff (PCHB rise to the
+       word line) and 1.16 ns at ss 0 C; the return lagged REN by 0.675 ns at ff.
    * - C2
      - Moving RBL to the column's edge would put it beside the next column's RBL in mirrored
        cells, where a read 1 beside a read 0 ends near 0.41 V at ss 1.08 V against a 0.57 to
@@ -337,13 +343,13 @@ T1 with only the specification and the plan (C rows).
        coupled bench reads row 0 (0x5555) and row 1 (0xAAAA), so every read 1 lies between read 0s.
      - ``array_write_read`` prints ``read1_min_v``, the lowest read-1 bitline before REN falls,
        beside ``sense_trip_v``. In the
-       ``.ci/run`` of commit f9485b6 the lowest read-1 bitline was 1.083 V against a trip of
+       ``.ci/run`` of commit 427ca7b the lowest read-1 bitline was 1.083 V against a trip of
        0.567 V at ss, 1.203 V against 0.661 V at tt and 1.322 V against 0.765 V at ff.
    * - C3
      - The coupled bench was costed at 5 to 8 CPU-min a run from an old CI figure.
      - not a fault
      - None. The bench runs one write and one read of each word, 21 ns.
-     - The CPU table in the README. In the ``.ci/run`` of commit f9485b6
+     - The CPU table in the README. In the ``.ci/run`` of commit 427ca7b
        ``array_write_read`` took 114 s (ff), 129 s (tt) and 296 s (ss) of CPU.
 
 Not found to fail in the third review: the DRV bench, the HDR_OFF OR DIS interlock, the self-timed

@@ -27,25 +27,25 @@ module rsram (
     // regulator and rail in RETAIN, regulator and rail runs of the model bench
     real i_reg_vddr_a = 87.8e-9;         // VDDR current of regulator and rail, tail and sink included
     real i_bias_a = 10.78e-9;            // IBIAS pin current that i_reg_vddr_a was taken at
-    real i_header_a = 0.196e-9;          // header off-leakage into VCELL at the level
+    real i_header_a = 0.242e-9;          // header off-leakage into VCELL at the level
     real v_level_offset_v = 0.00342;     // regulated level less VREF + trim_step_v x (TRIM - 1.5)
     real trim_step_v = 0.02199;          // level step between the regulators at codes 1 and 2
 
     // rail transients, reference sleep of the model bench
     real v_landing_v = 0.5767;           // VCELL when DIS falls
     real tau_discharge_s = 10.6e-9;      // from DIS rising, towards the landing
-    real settle_slope_v_per_s = 2039.0;  // landing to 20 mV above the settled rail
-    real tau_restore_s = 1.66e-9;        // gives the time from the level to 30 mV below VDDR
+    real settle_slope_v_per_s = 2034.0;  // landing to 20 mV above the settled rail
+    real tau_restore_s = 1.40e-9;        // gives the time from the level to 30 mV below VDDR
     real tau_regulate_s = 0.2e-6;        // pull-up from below the level, which no bench reaches
-    real e_sleep_wake_j = 8.97e-12;      // one settled sleep and wake over the steady powers
+    real e_sleep_wake_j = 9.02e-12;      // one settled sleep and wake over the steady powers
 
     // cells and periphery
-    real v_drv_v = 0.25;                 // bounds the drv bench's worst column, levels up to 453.8 mV with guards of at least 207.4 mV
+    real v_drv_v = 0.25;                 // bounds the drv bench's worst column, levels up to 453.8 mV with guards of at least 207.5 mV
     real v_restored_v = 0.030;           // READY rises only once VCELL is this close to VDDR
-    real t_access_s = 2.53e-9;           // read_access at ss 1.08 V 0 C, the slowest
+    real t_access_s = 2.71e-9;           // read_access at ss 1.08 V 0 C, the slowest
     real t_ready_s = 0.3e-9;             // sequencer clock to output in the macro benches
-    real i_vdd_leak_a = 24e-9;           // 2.43 uA of sleep_current at ff 100 C, scaled by device leakage to tt 27 C
-    real e_access_j = 2.47e-12;          // active_power, 246.9 uW at 100 MHz
+    real i_vdd_leak_a = 27e-9;           // sleep_current's VDD current asleep at tt 27 C (make sleep_typical)
+    real e_access_j = 2.48e-12;          // active_power, 247.9 uW at 100 MHz
     real t_access_pulse_s = 10e-9;       // an access's charge is drawn over one clock period
 
     // sampling of the closed forms

@@ -105,6 +105,9 @@ def one_run(folders, bench, corner, temp=None):
     """The single run of a bench at a corner's own settings, at its own temperature or the one given."""
     runs = [run for run in runs_of(folders, bench) if run.corner == corner and not run.changes and run.sample is None
             and (temp is None or abs(run.temp - temp) < 1e-6)]
+    if temp is None and len(runs) > 1:
+        # a row with its own temperatures adds runs beside the corner's own, named after the corner alone
+        runs = [run for run in runs if run.folder.name == corner] or runs
     where = f"{corner}" + (f" at {temp:g} C" if temp is not None else "")
     if not runs:
         raise PlotError(f"no run of the {bench} bench at {where} in {', '.join(map(str, folders))}")

@@ -61,6 +61,18 @@ class RunFolders(unittest.TestCase):
             with self.assertRaisesRegex(plots.PlotError, "in both"):
                 plots.one_run([RUN, folder], "wake", "tt")
 
+    def test_corner_own_run_beside_another_temperature(self):
+        with Copy() as folder:
+            hot = folder / "spec" / "wake" / "tt_temp_100"
+            shutil.copytree(folder / "spec" / "wake" / "tt", hot)
+            header = hot / "run.sp"
+            header.write_text(header.read_text().replace(".temp 27", ".temp 100"))
+            self.assertEqual(plots.one_run([folder], "wake", "tt").folder.name, "tt")
+            self.assertEqual(plots.one_run([folder], "wake", "tt", 100).folder.name, "tt_temp_100")
+            shutil.rmtree(folder / "spec" / "wake" / "tt")
+            with self.assertRaisesRegex(plots.PlotError, "no run"):
+                plots.one_run([folder], "wake", "tt", 27)
+
     def test_run_without_header_fails(self):
         with Copy() as folder:
             (folder / "spec" / "wake" / "tt" / "run.sp").unlink()

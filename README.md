@@ -32,7 +32,7 @@ at ss and ff, 0 and 100 C, leaves at least 200 mV of guard below it (Results). T
 | rs_array | `design/rs_array.spice`, typed out by `design/rs_array.py`; layout drawn by `layout/rs_array.py` | 16 x 16 cells, whose wires come from the extracted layout (`signoff/rs_array.toml`) |
 | rs_rowdec | `design/rs_rowdec.spice` | input latches open only while CLK and CLKD are low, predecode, word-line drivers gated by CLK AND CLKD, column bus |
 | rs_column | `design/rs_column.spice` | RBL precharge, skewed-inverter sense, output latch open only on reads, DIN latch, write driver, sleep clamps |
-| rs_rail | `design/rs_rail.spice` | 40 um PMOS header with its HDR_OFF OR DIS interlock, diode-clamped discharge stack whose switch follows DIS through a self-timed pulse, 10 pF MIM decap |
+| rs_rail | `design/rs_rail.spice` | 48 um PMOS header with its HDR_OFF OR DIS interlock, diode-clamped discharge stack whose switch follows DIS through a self-timed pulse, 10 pF MIM decap |
 | rs_reg | `design/rs_reg.spice` | five-transistor OTA with a 1.2/0.13 um mirror and a 6 x IBIAS tail, 4.8 um PMOS pass device, 2 x IBIAS rail sink, 2-bit trim |
 | rsram_seq | `rtl/rsram_seq.sv`, synthesised by `make` to `build/rsram_seq.spice` | sleep and wake sequencer on sg13g2_stdcell |
 | rsram | `design/rsram.spice` | the macro, with the wire loads between blocks |
@@ -62,32 +62,35 @@ coverage are in `doc/design_review.rst`, and the failures met while designing in
 
 ## Results
 
-Every figure below was printed by `signoff run` in the whole `.ci/run` of commit d57a33d on a clean
-clone, 2026-12-25, from ngspice on the kit's models, Icarus and OpenROAD. The bitcell array in every
-bench that holds it (all the macro benches, drv, stability, discharge and model) is the extracted
-layout, with each coupling capacitor taken to VSS at both ends (see Layout below). The other blocks,
-and the 16-cell column of the drv bench, are schematics with junction areas and estimated wire
-loads. The array's own row `array_read_bitline` runs on Magic's extraction with its coupling
-capacitors, and the two layout rules are measured on the drawn GDS. `model_standby` and
-`break_even` come from the model (Model below), and the sequencer rows from Icarus and OpenROAD.
-"Worst" is the worst value over the row's corners and conditions. The function and retention rows
-run the checkerboard (pattern 0) and its inverse (pattern 1) as separate runs. The datasheet,
-`doc/datasheet.rst`, lists every row at every corner from the same run.
+Every figure below was printed by `signoff run` in the whole `.ci/run` of commit 427ca7b on a clean
+clone, 2026-12-25, from ngspice on the kit's models, Icarus and OpenROAD. Two netlists of the
+bitcell array are simulated. The macro benches (function, retention, retention_low, wake,
+read_access, sleep_current, active_power) and drv, stability, discharge and model take the
+extracted layout with each coupling capacitor taken to VSS at both ends (see Layout below). The
+array's own configuration, `signoff/rs_array.toml`, runs `array_read` and `array_write_read` on
+Magic's extraction with its coupling capacitors kept, so the bitlines' coupling to each other is
+seen there and nowhere else. The other blocks, and the 16-cell column of the drv bench, are
+schematics with junction areas and estimated wire loads. The two layout rules are measured on the
+drawn GDS. `model_standby` and `break_even` come from the model (Model below), and the sequencer
+rows from Icarus and OpenROAD. "Worst" is the worst value over the row's corners and conditions.
+The function and retention rows run the checkerboard (pattern 0) and its inverse (pattern 1) as
+separate runs. The datasheet, `doc/datasheet.rst`, lists every row at every corner from the same
+run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical: each pattern written over its inverse and read back | 0 bits | 0 bits | tt, both patterns | met |
 | function_corners | 0 bits | 0 bits | all five corners, both patterns | met |
 | retention_errors: each pattern held, woken and read back | 0 bits | 0 bits | all corners, 1.08 and 1.32 V, both patterns | met |
-| retention_settled_hold: held within 20 mV of the level before wake | at least 1 us | 35.54 us | ss 1.32 V | met |
-| drv_guard: the regulator's own level in the same mismatch sample, at the array's load, less the worst DRV of a 16-cell column | at least 100 mV | 207.4 mV | ff 100 C, sample 3 of 32 | met |
+| retention_settled_hold: held within 20 mV of the level before wake | at least 1 us | 35.43 us | ss 1.32 V | met |
+| drv_guard: the regulator's own level in the same mismatch sample, at the array's load, less the worst DRV of a 16-cell column | at least 100 mV | 207.5 mV | ff 100 C, sample 3 of 32 | met |
 | wake_time: SLEEP release to READY | at most 30 ns | 19.99 ns | ss | met |
 | wake_first_read: errors in the first read after READY | 0 bits | 0 bits | all corners | met |
-| read_access: clock rise to DOUT | at most 6 ns | 2.53 ns | ss 0 C | met |
-| array_read_bitline (`signoff/rs_array.toml`): read word line to read bitline at half supply, worst column | at most 1.0 ns | 0.401 ns | ss 100 C | met |
+| read_access: clock rise to DOUT | at most 6 ns | 2.71 ns | ss 0 C | met |
+| array_read_bitline (`signoff/rs_array.toml`): read word line to read bitline at half supply, worst column | at most 1.0 ns | 0.582 ns | ss 100 C | met |
 | sleep_ratio: sleep current over the array's leakage at 1.2 V | at most 0.5 | 0.344 | ff 1.32 V 100 C | met |
-| active_power: alternating reads and writes at 100 MHz | at most 500 uW | 246.9 uW | tt | met |
-| regulator_phase_margin | at least 45 deg | 71.5 deg | ff 100 C | met |
+| active_power: reads and writes of alternating words at 100 MHz | at most 500 uW | 247.9 uW | tt | met |
+| regulator_phase_margin | at least 45 deg | 72.4 deg | ff 100 C | met |
 | model_standby: the model's standby current against a transistor run of the same sleep | at most 15% | 0.12% | tt | met |
 | sequencer_bench: failures of the sequencer's testbench, RTL and synthesised netlist | 0 | 0 | Icarus | met |
 | sequencer_reset: unknown outputs after reset, RTL and synthesised netlist | 0 | 0 | Icarus | met |
@@ -97,15 +100,23 @@ run the checkerboard (pattern 0) and its inverse (pattern 1) as separate runs. T
 | latchup_tie_distance (LU.b): farthest N+ active outside a well from a substrate tie | at most 20 um | 0.63 um | drawn array | met |
 | wide_metal_spacing: places closer than the wide-line rules | 0 | 0 | drawn array | met |
 | retention_trim_lower (stretch): retention one trim step below the chosen code | 0 bits | 0 bits | all corners, 1.08 and 1.32 V | met (stretch) |
-| break_even (stretch): sleep time that repays one sleep and wake, from the model | at most 100 us | 691 us | tt 100 C | missed (stretch) |
-| regulator_pass_current (own row): pass current at the stability operating point | 10 to 400 nA | 19.5 to 246.4 nA | ss 100 C, ff 100 C | met |
-| wake_restore_margin (own row): VCELL within 30 mV of VDDR before the edge that raises READY | at least 2 ns | 2.82 ns | ss | met |
-| discharge_floor (own row): lowest rail below the level with DIS held high 20 us on a stopped clock | at most 15 mV | 3.3 mV | ff 1.08 V | met |
+| break_even (stretch): sleep time that repays one sleep and wake, from the model | at most 100 us | 700 us | tt 100 C | missed (stretch) |
+| regulator_pass_current (own row): pass current at the stability operating point | 10 to 400 nA | 19.0 to 240.6 nA | ss 100 C, ff 100 C | met |
+| wake_restore_margin (own row): VCELL within 30 mV of VDDR before the edge that raises READY | at least 2 ns | 3.88 ns | ss | met |
+| wake_restore_margin_hot (own row): the same at ss 100 C, where the header restores slowest | at least 2 ns | 2.96 ns | ss 100 C | met |
+| wake_dout_errors (own row): wrong DOUT bits over every read of the wake bench | 0 bits | 0 bits | all corners | met |
+| read_access_errors (own row): wrong DOUT bits in the read access bench | 0 bits | 0 bits | all corners | met |
+| precharge_read_order (own row): PCHB rise to the read word line, and the word line's and REN's fall to PCHB fall, the smaller | at least 0.1 ns | 0.481 ns | ff | met |
+| sleep_rail_drift (own row): largest move of VCELL from its final value over the sleep current's window | at most 1 mV | 0.0001 mV | ff 1.32 V 100 C | met |
+| discharge_floor (own row): lowest rail below the level with DIS held high 20 us on a stopped clock | at most 15 mV | 3.2 mV | ff 1.08 V | met |
 | discharge_stuck_current (own row): VDDR current with DIS held high, over the settled retention current | at most 20 nA | 0.66 nA | ss 1.08 V | met |
+| bitline_overshoot (own row, `signoff/rs_array.toml`): highest read or write bitline above VDD while alternating words are written and read back | at most 100 mV | 27.8 mV | ff | met |
+| bitline_undershoot (own row, `signoff/rs_array.toml`): lowest bitline below VSS in the same run | at most 100 mV | 55.0 mV | ff | met |
+| write_read_errors (own row, `signoff/rs_array.toml`): wrong DOUT bits and written cells that missed their word | 0 | 0 | tt, ss and ff | met |
 
 Both configurations ended with SIGNOFF PASS. The four planted faults were each caught in the same
 run: the decap typed a tenth of its size (`tests/faults/decap_length.patch`) failed
-regulator_phase_margin (36.5 deg at ff 100 C), the regulator's bias diode typed 20 um long
+regulator_phase_margin (37.7 deg at ff 100 C), the regulator's bias diode typed 20 um long
 (`bias_diode_length.patch`) failed sleep_ratio (0.560), DIS registered from the present state
 (`dis_present_state.patch`) failed sequencer_bench (58 failures), and AC1's via to WWL drawn on
 AC0's pad (`wwl_via_dropped.patch`) failed the array's LVS. Under the bias diode fault the model bench's standby current at tt 27 C rose from
@@ -118,17 +129,20 @@ reads all sixteen rows back.
 
 Figures printed beside the rows in the same run, for the findings of the design review: rail at the
 end of the self-timed discharge 0.526 V at its lowest (fs 1.08 V) against a level of 0.4375 V; lowest
-rail in the hold 0.434 V (ff 1.08 V); level error at wake from -3.3 mV (ff 1.08 V) to +5.4 mV (sf);
-overshoot after the rail's minimum at most 0.08 mV; VCELL restored 7.18 ns after the header turns on
-at ss, 2.82 ns before READY; in sleep at ff 100 C, 0.422 uA on VDDR with 0.011 uA of bias against
-1.23 uA awake, and 2.43 uA of periphery leakage on VDD, which the row leaves out. The stability
-bench prints the pass current and the tail drain voltage at every corner and temperature, and the
-drv bench each sample's level at 1.08 and 1.32 V (417.6 to 453.8 mV at code 1).
+rail in the hold 0.434 V (ff 1.08 V); level error at wake from -3.1 mV (ff 1.08 V) to +5.4 mV (sf);
+overshoot after the rail's minimum at most 0.07 mV; VCELL restored 6.12 ns after the header turns on
+at ss 0 C, 3.88 ns before READY, and 7.04 ns at ss 100 C, 2.96 ns before it; in sleep at ff 100 C,
+0.422 uA on VDDR with 0.011 uA of bias against 1.23 uA awake, and 2.43 uA of periphery leakage on
+VDD, which the row leaves out; the lowest read-1 bitline before REN falls in `array_write_read`,
+1.083 V at ss against a sense trip of 0.567 V. The stability bench prints the pass current and the
+tail drain voltage at every corner and temperature, and the drv bench each sample's level at 1.08
+and 1.32 V (417.7 to 453.8 mV at code 1).
 
 Every bench that holds cells prints `margin_mv`, the smallest signed margin (Q - QB) of probed cells
-over the run, with the sign of the stored value, so it turns negative on a flip. Its lowest value
-was 434.0 mV in retention (ff 1.08 V), 407.2 mV in the low-trim bench (ff 1.08 V, taken on a 1 us
-grid of all 256 cells), 435.4 mV in wake and 434.8 mV in sleep_current (both ff).
+over the run, with the sign of the stored value, so it turns negative on a flip. A cell's margin is
+not taken in the cycle that writes its row. Its lowest value was 434.1 mV in retention (ff 1.08 V),
+407.3 mV in the low-trim bench (ff 1.08 V, taken on a 1 us grid of all 256 cells), 435.5 mV in
+wake and 435.0 mV in sleep_current (both ff).
 
 ### Where sleep pays
 
@@ -138,21 +152,21 @@ all) weighs far more against a small array leakage, so at 27 C sleep costs more 
 and at 100 C it saves little. The sleep bench settles for 150 us and averages over the last 10 us,
 and the row `sleep_rail_drift` fails a run whose rail moves more than 1 mV in that window. The tt
 figures come from `make sleep_typical` (`signoff sim` of the sleep bench at tt 27 and 100 C, on the
-tree of commit f9485b6, periphery schematics with the extracted array), and the ff figures from the
-sign-off run above. The model bench's settled transistor reference gives the same sleep current
+tree of commit f9485b6, periphery schematics with the extracted array, whose sleep deck, stimulus
+and circuits are those of commit 427ca7b), and the ff figures from the sign-off run above. The model bench's settled transistor reference gives the same sleep current
 within 1% (Model).
 
 | Corner | Macro's VDDR current awake at 1.2 V | Array and regulator asleep | Rail drift over the window | Sleep ratio | Source |
 |---|---|---|---|---|---|
 | tt 27 C | 0.0117 uA | 0.0997 uA | 0.00003 mV | 8.49 | sleep_current, `make sleep_typical` on f9485b6 |
 | tt 100 C | 0.184 uA | 0.156 uA | 0.00002 mV | 0.845 | sleep_current, `make sleep_typical` on f9485b6 |
-| ff 100 C, 1.32 V | FF_AWAKE uA | FF_SLEEP uA | FF_DRIFT mV | FF_RATIO | sleep_current, `.ci/run` of commit f9485b6 |
+| ff 100 C, 1.32 V | 1.23 uA | 0.422 uA | 0.0001 mV | 0.344 | sleep_current, `.ci/run` of commit 427ca7b |
 
 In sleep the periphery on VDD leaks beside these currents, 0.027 uA at tt 27 C, 0.39 uA at tt
-100 C and FF_VDD uA at ff 1.32 V 100 C. The sleep row leaves it out, because the specification's
+100 C and 2.43 uA at ff 1.32 V 100 C. The sleep row leaves it out, because the specification's
 ratio counts the array and the regulator only. The model bench takes the awake current from the
 extracted array alone, and the sleep bench from the macro's whole VDDR current awake. At tt 100 C
-one sleep and wake costs BE_ENERGY pJ and sleep saves BE_SAVED nA, so sleep pays only after BE_US us
+one sleep and wake costs 9.6 pJ and sleep saves 11 nA, so sleep pays only after 700 us
 (stretch row break_even, 100 us). A bias that tracks the array's leakage would move the break-even
 point, and would need its own review. `make sleep_typical` ends with an error from `signoff sim`,
 because it judges the sleep_ratio row at tt too, where the specification does not set it.
@@ -249,21 +263,22 @@ share the contact of the read stack's VSS. Word lines run on Metal2 and bitlines
 Metal3 straps on the right join the rows' VSS, VDDR and VCELL lines. Each read bitline runs
 between two VSS tracks on Metal3, a shield on the side of its column's WBLB and a track on the
 edge that each mirrored pair of columns shares, so no write bitline or other read bitline lies
-beside it. The 16 x 16 array covers
-2692.6 um2 (64.54 um by 41.72 um, wells included). `doc/rs_bitcell.png` and `doc/rs_array.png` picture it
-(`make layout_png`).
+beside it. The 16 x 16 array covers 2692.6 um2 (64.54 um by 41.72 um, wells included).
+`doc/rs_bitcell.png` and `doc/rs_array.png` picture it (`make layout_png`).
 
-In the `.ci/run` of commit d57a33d, `signoff run signoff/rs_array.toml` found no DRC error in
+In the `.ci/run` of commit 427ca7b, `signoff run signoff/rs_array.toml` found no DRC error in
 either cell, and LVS matched the cell (8 devices) and the array (2048 devices, 83 ports). The
 planted layout fault (`tests/faults/wwl_via_dropped.patch`, AC1's via to WWL drawn on AC0's pad)
 failed LVS, as it should. The project's own script, `scripts/layout_rules.py`, found every N+ area
 within 0.63 um of a substrate tie (LU.b allows 20 um) and no wide-line spacing below the rules.
 
 `make extracted` runs `signoff extract`, whose netlist from Magic holds 8056 capacitors, 1735 fF in
-all. A read bitline carries 22.6 fF, 17.8 fF of it to VSS (7.7 fF to its shield) and 1.8 fF to
-its own WBLB track. The macro benches simulate a copy with every coupling capacitor taken to VSS at
-both ends (`scripts/decouple.py`), because the coupled netlist made a macro run five to seven times
-slower. On the coupled netlist of the array as first drawn, with the read bitline beside WBLB,
+all. A read bitline carries 22.6 fF, 17.8 fF of it to VSS (7.7 fF to its shield), 1.8 fF to its
+own WBLB track, none to its own WBL and 0.28 fF to the next column's read bitline. As first drawn,
+with the read bitline beside WBLB, it carried 13.8 fF, 8.5 fF of it to WBLB. The macro benches
+simulate a copy with every coupling capacitor taken to VSS at both ends (`scripts/decouple.py`),
+because the coupled netlist made a macro run five to seven times slower, so only the array's own
+benches (`array_read`, `array_write_read`) see one bitline move another. On the coupled netlist of the array as first drawn, with the read bitline beside WBLB,
 read access at ss 1.08 V 0 C was 2.49 ns, and on the decoupled one 2.53 ns (`signoff sim`, design
 notes).
 
@@ -285,13 +300,13 @@ KLayout's `klayout.db` module. `make test` runs the project's own tests and ends
 with a count of passes and failures. `make signoff` runs `signoff run signoff/rsram.toml`, and
 `.ci/run` does all of this the way CI does, printing the pending list, the wall time of each
 sign-off run and the CPU time of each of its runs. `make sleep_typical` runs the sleep bench at the
-typical corner, 27 and 100 C, which no row asks for (about 4 CPU minutes a run). Three more targets
+typical corner, 27 and 100 C, which no row asks for (about 6.5 CPU minutes a run). Three more targets
 run outside CI: `make trim` searches the trim code of each process corner over 32 mismatch samples
 at 0 and 100 C and writes `design/trim.spice` and `doc/trim.rst`, `make trim_levels` writes the
 level table above, and `make crossings` runs the block benches at the crossings of the corners into
 `doc/corners.rst`. `JOBS=N` sets how many simulations run at once.
 
-`make plots PLOT_LABEL='CI of d57a33d'` draws the datasheet's plots into `doc/` from
+`make plots PLOT_LABEL='CI of 427ca7b'` draws the datasheet's plots into `doc/` from
 `build/signoff/rsram/`, the folder that a whole sign-off run leaves (`PLOT_RUNS` names other folders,
 for example those of `signoff sim --out`). They show VCELL through sleep entry, hold and wake at ss and
 ff, the sleep and wake timing at tt, the worst DRV of every drv sample beside its regulated level, the
@@ -302,7 +317,7 @@ model. `scripts/datasheet_plots.py` stops with a message when a run that a plot 
 then draws nothing. `PLOT_OPTIONS` passes it more options, for example `--drv-at ss:0` for drv runs at
 one corner and temperature (`python3 scripts/datasheet_plots.py --help` lists them). It draws with
 Debian's matplotlib through `/usr/bin/python3` (`PLOT_PYTHON`). The tests of its readers run without
-matplotlib. `make electrical PLOT_LABEL='whole .ci/run of commit d57a33d'` writes the datasheet's
+matplotlib. `make electrical PLOT_LABEL='whole .ci/run of commit 427ca7b'` writes the datasheet's
 electrical tables, `doc/electrical.rst`, from the same folders (`scripts/datasheet_table.py`).
 `make sequencer` and `make sequencer_flow` run the sequencer's bench and flow alone.
 
@@ -312,7 +327,8 @@ The macro benches (`benches/*.sp`) are plain ngspice decks. Their input drives a
 typed out by `benches/pattern.py` into `benches/*.stim`, and their figures are computed from the
 waveforms by `benches/measure.py`, which is tested in `tests/`. Every input reaches its pin
 through a kit poly resistor of about 200 Ohm with 150 ps edges, DOUT carries 10 fF, and the clock
-stops low through the long sleep holds.
+stops low through the long sleep holds. DIN carries data only from the hold time before a write to
+the hold time after it, and is parked at 0 V otherwise (design notes).
 
 Inputs change right after the 0.3 ns hold time of the edge before, so each clock cycle has one
 cluster of events. The setup case (every input exactly 1.0 ns before its edge) is kept in
@@ -325,38 +341,42 @@ once let every stored 1 turn over unseen (design notes).
 A clock cycle of the whole macro costs about as much CPU with or without an access, so the budget is
 counted in cycles. Each bench prints `cpu_s`, the CPU time of its analyses on one thread (netlist
 parsing, about 6 s, is left out), and `.ci/run` lists it for every run. The figures below come from
-the `.ci/run` of commit d57a33d, with eight runs side by side on eight cores, on the extracted array.
+the `.ci/run` of commit 427ca7b, with eight runs side by side on eight cores, on the extracted array.
 That run's host was slower than the one of commit 59b8e34: the same decks took 1.25 to 1.7 times
-their CPU time there (300 CPU minutes in all then, 409 now).
+their CPU time there (300 CPU minutes in all then, 417 now).
 
 | Bench | Rows | Edges a run | Runs in CI | CPU time of one run |
 |---|---|---|---|---|
-| `function` | function_typical, function_corners | 34 | 10 | 7.9 to 10.1 min, 10.1 min at worst (ss) |
-| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 7.9 to 9.8 min, 16.4 to 18.8 min at ss and sf 1.32 V |
-| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 3.8 to 4.5 min, 7.7 min at ss and sf 1.32 V |
-| `wake` | wake_time, wake_first_read, wake_restore_margin | 32 and a 150 us hold | 5 | 8.1 to 9.5 min |
-| `read_access` | read_access | 6 | 2 | 2.4 min (ss 0 C), 2.1 min (ss 100 C) |
-| `sleep_current` | sleep_ratio | 8 and 43 us of holds, twice | 1 | 4.5 min (ff) |
-| `active_power` | active_power | 21 | 1 | 6.0 min at tt |
+| `function` | function_typical, function_corners | 34 | 10 | 8.6 to 10.2 min, 10.2 min at worst (ss) |
+| `retention` | retention_errors, retention_settled_hold | 26 and a 150 us hold | 20 | 6.9 to 8.8 min, 15.1 to 19.6 min at ss and sf 1.32 V |
+| `retention_low` | retention_trim_lower (stretch) | 12 and a 150 us hold | 10 | 4.2 to 4.8 min, 7.9 to 8.0 min at ss and sf 1.32 V |
+| `wake` | wake_time, wake_first_read, wake_restore_margin, wake_restore_margin_hot, wake_dout_errors | 32 and a 150 us hold | 6 | 7.8 to 9.6 min |
+| `read_access` | read_access, read_access_errors, precharge_read_order | 6 | 7 (ss 0 C twice) | 1.7 to 2.1 min |
+| `sleep_current` | sleep_ratio, sleep_rail_drift | 8 and 153 us of holds, twice | 1 | 6.1 min (ff) |
+| `active_power` | active_power | 21 | 1 | 6.3 min at tt |
 | `stability` | regulator_phase_margin, regulator_pass_current | operating point and .ac | 10 | a few seconds |
 | `drv` (16-cell column, regulator, rail and array, one mismatch sample) | drv_guard | level passes and a slow rail ramp | 128 | not printed by the bench; 12 to 83 CPU-s of analysis, mean 25 s, in the run of 59b8e34 |
-| `discharge` (rail, regulator and array) | discharge_floor, discharge_stuck_current | 20 us with DIS held high, 10 us after | 10 | 28 to 41 CPU-s |
-| `model` (array, rail and regulator; model in Icarus) | model_standby, break_even (stretch) | block runs and a 100 us settled sleep | 2 | 76 CPU-s (27 C), 64 CPU-s (100 C) |
-| `sequencer` (Icarus) | sequencer_bench, sequencer_reset | RTL and netlist | 1 | 0.2 CPU-s |
-| `sequencer_flow` (OpenROAD) | sequencer_routing, sequencer_setup, sequencer_hold | synthesis to detailed route, two timing corners | 1 | 47 CPU-s, 45 s of wall time |
-| `array_read` (array and 16 columns, `signoff/rs_array.toml`) | array_read_bitline | two reads | 6 | 44 to 48 CPU-s |
+| `discharge` (rail, regulator and array) | discharge_floor, discharge_stuck_current | 20 us with DIS held high, 10 us after | 10 | 19 to 33 CPU-s |
+| `model` (array, rail and regulator; model in Icarus) | model_standby, break_even (stretch) | block runs and a 100 us settled sleep | 2 | 82 CPU-s (27 C), 69 CPU-s (100 C) |
+| `sequencer` (Icarus) | sequencer_bench, sequencer_reset | RTL and netlist | 1 | 0.3 CPU-s |
+| `sequencer_flow` (OpenROAD) | sequencer_routing, sequencer_setup, sequencer_hold | synthesis to detailed route, two timing corners | 1 | 56 CPU-s |
+| `array_read` (array and 16 columns, `signoff/rs_array.toml`) | array_read_bitline | two reads | 6 | 54 to 60 CPU-s |
+| `array_write_read` (coupled array and 16 columns, `signoff/rs_array.toml`) | bitline_overshoot, bitline_undershoot, write_read_errors | two writes and two reads, 21 ns | 3 | 107 CPU-s (ff), 125 CPU-s (tt), 266 CPU-s (ss) |
 
-The macro runs took 409 CPU minutes in all, and the whole `.ci/run` took 72.9 minutes (4372 s) on
-eight cores: 4282 s for `signoff/rsram.toml`, 59 s for `signoff/rs_array.toml` and 26 s for the
-tests. That is over the hour, on a host that ran the same macro runs 1.36 times slower than the
-host of 59b8e34, where the whole run took 51.8 minutes. The model, the sequencer and its flow add
-about 3 CPU minutes, and the new planted faults one sleep run at ff (4.5 CPU minutes, on two cores
-at the end), so the same run would take about 54 minutes on the faster host. The CPU time of one
-run also varies by about 15% from one whole run to the next on one machine. The runs at 0 C and
-1.32 V (ss and sf) take about twice the CPU of the other corners, because Newton needs thousands of
-iterations in the first microsecond of the hold, while the regulator's output climbs to VDDR
-(design notes). The planted faults took 245 s in all in `signoff/rsram.toml` and 2 s in the
-array's configuration.
+The macro runs took 417 CPU minutes in all, and the whole `.ci/run` took 83.2 minutes (4993 s) on
+eight cores: 4674 s for `signoff/rsram.toml`, 278 s for `signoff/rs_array.toml` and about 40 s for
+the tests. That is over the hour. The host ran the same decks about as slowly as the one of
+d57a33d, 1.36 times slower than the host of 59b8e34, so on the faster host the run would take about
+61 minutes, an estimate and not a run. Against the run of d57a33d (72.9 minutes), the array's
+configuration takes 3.7 minutes more, because it runs alone before the macro's and its coupled
+bench at ss takes 4.4 CPU minutes, and the macro's configuration 6.5 minutes more. Its new runs are
+one wake run at ss 100 C (7.8 CPU minutes), five read_access runs (about 10 CPU minutes) and a
+150 us settle in the sleep runs, here and in the planted regulator fault (about 1.6 CPU minutes
+each). The CPU time of one run also varies by about
+15% from one whole run to the next on one machine. The runs at 0 C and 1.32 V (ss and sf) take
+about twice the CPU of the other corners, because Newton needs thousands of iterations in the
+first microsecond of the hold, while the regulator's output climbs to VDDR (design notes). The
+planted faults took 321 s in all in `signoff/rsram.toml` and 3 s in the array's configuration.
 
 The block benches in `benches/blocks/` (column, rowdec, seq, rail) were used to design each block
 and are registered in the configuration without rows, so CI does not run them. Their measures are

@@ -378,7 +378,7 @@ about twice the CPU of the other corners, because Newton needs thousands of iter
 first microsecond of the hold, while the regulator's output climbs to VDDR (design notes). The
 planted faults took 321 s in all in `signoff/rsram.toml` and 3 s in the array's configuration.
 
-The block benches in `benches/blocks/` (column, rowdec, seq, rail) were used to design each block
+The block benches in `benches/blocks/` (column, rowdec, seq, rail, header) were used to design each block
 and are registered in the configuration without rows, so CI does not run them. Their measures are
 written in ngspice's control language and have no known-answer tests yet, which the pending list
 records.

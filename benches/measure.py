@@ -151,16 +151,21 @@ def readback(schedule, waves, vdd, held=0):
     return errors, sum(read for _, _, read in samples)
 
 
+def span_margin(waves, node, row, column, since, until, stored):
+    """Smallest (Q - QB) of one cell over a span, signed so that it is positive while the cell holds stored."""
+    sign = 1 if stored else -1
+    q = waves.window(node(row, column, "q"), since, until)[1]
+    qb = waves.window(node(row, column, "qb"), since, until)[1]
+    return min(sign * (high - low) for high, low in zip(q, qb))
+
+
 def cell_margin(waves, schedule, held, cells, start, end, node=pattern.cell_node):
     """Smallest signed margin (Q - QB) over the window, positive where a cell holds the value that
     the schedule has put there. The cycle of a write to the cell's row is left out."""
     worst = math.inf
     for row, column in cells:
         for since, until, bit in schedule.held_spans(row, column, start, end):
-            sign = 1 if bit ^ held else -1
-            q = waves.window(node(row, column, "q"), since, until)[1]
-            qb = waves.window(node(row, column, "qb"), since, until)[1]
-            worst = min(worst, min(sign * (high - low) for high, low in zip(q, qb)))
+            worst = min(worst, span_margin(waves, node, row, column, since, until, bit ^ held))
     return worst
 
 
@@ -563,12 +568,8 @@ def write_read_margin(waves, edges):
                 held, bit = end, (word >> column) & 1
         spans.append((held, waves.time[-1], bit))
         for start, end, bit in spans:
-            if end <= start:
-                continue
-            sign = 1 if bit else -1
-            q = waves.window(pattern.array_node(row, column, "q"), start, end)[1]
-            qb = waves.window(pattern.array_node(row, column, "qb"), start, end)[1]
-            worst = min(worst, min(sign * (high - low) for high, low in zip(q, qb)))
+            if end > start:
+                worst = min(worst, span_margin(waves, pattern.array_node, row, column, start, end, bit))
     return worst
 
 
@@ -600,13 +601,11 @@ def array_write_read_figures(folder, vdd):
                 if not margin > vdd / 2:
                     errors += 1
             continue
-        closes = [when for when, sense in waves.crossings("v(ren)", vdd / 2, opens[0], end) if sense < 0]
-        if not closes:
-            raise MeasureError(f"{waves.path}: REN does not close in cycle {index}")
+        closes = falling_edge(waves, "v(ren)", vdd, opens[0], end)
         errors += word_errors(waves, end - pattern.SAMPLE_BEFORE_EDGE, word, vdd)
         for column in range(BITS):
             if (word >> column) & 1:
-                read1 = min(read1, waves.extreme(f"v(rbl{column})", opens[0], closes[0], min))
+                read1 = min(read1, waves.extreme(f"v(rbl{column})", opens[0], closes, min))
     if math.isinf(read1):
         raise MeasureError("array_write_read: no read returns a 1")
 

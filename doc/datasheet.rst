@@ -119,8 +119,10 @@ Pins
      - Asynchronous assert, synchronous release. Reset leaves the macro waking, with the header on.
    * - READY
      - out
-     - High while accesses are accepted, and only once VCELL is within 30 mV of VDDR. Accesses
-       while READY is low are ignored.
+     - High while accesses are accepted. After a wake from sleep it rises only once VCELL is within
+       30 mV of VDDR. After a reset asserted in sleep it rises at the first rising edge after RSTN
+       is released, which can be before VCELL is restored, and the first access is taken at the
+       edge after that.
    * - TRIM0, TRIM1
      - in
      - Static trim of the retention level (code 1 at every process corner, see below).

@@ -351,6 +351,12 @@ T1 with only the specification and the plan (C rows).
      - None. The bench runs one write and one read of each word, 21 ns.
      - The CPU table in the README. In the ``.ci/run`` of commit 427ca7b
        ``array_write_read`` took 114 s (ff), 129 s (tt) and 296 s (ss) of CPU.
+   * - S1
+     - Found after the third review: a reset asserted in RETAIN raises READY at the first edge after
+       RSTN's release, which can precede VCELL's restore, against the datasheet.
+     - minor
+     - Datasheet corrected. The first access comes one edge later.
+     - None.
 
 Not found to fail in the third review: the DRV bench, the HDR_OFF OR DIS interlock, the self-timed
 discharge, header leakage against the sink, the CLK-low latches and the retention read-back. The

@@ -353,7 +353,7 @@ T1 with only the specification and the plan (C rows).
        ``array_write_read`` took 114 s (ff), 129 s (tt) and 296 s (ss) of CPU.
    * - S1
      - Found after the third review: a reset asserted in RETAIN raises READY at the first edge after
-       RSTN's release, which can precede VCELL's restore, against the datasheet.
+       RSTN's release, which can precede VCELL's restore; the datasheet said otherwise.
      - minor
      - Datasheet corrected. The first access comes one edge later.
      - None.
